@@ -23,7 +23,8 @@ wr_vecnames:
                1 A into padn: v(padp) v(padn) v(padp) v(padn), which are
                Z11 Z21 Z12 Z22
   eye          one real vector (the differential voltage) or two (padp and
-               padn, subtracted) from a transient
+               padn, subtracted) from a transient; the width is taken at a
+               fixed slicer threshold, 0 V unless --threshold is given
 """
 
 
@@ -78,8 +79,9 @@ def run_eye(options):
     else:
         raise MeasureError("give --start or --search")
 
-    result = measure_eye(time, voltage, options.ui, start, options.count, bits)
-    progress(f"{options.file}: {options.count} bits, best phase {result.phase_ui:.3f} UI")
+    result = measure_eye(time, voltage, options.ui, start, options.count, bits, threshold=options.threshold)
+    progress(f"{options.file}: {options.count} bits, best phase {result.phase_ui:.3f} UI, "
+             f"{result.floating_width_ui:.4g} UI wide at a threshold that follows the phase")
     print(f"{options.prefix}height_mv = {result.height_mv:.6g}")
     print(f"{options.prefix}width_ui = {result.width_ui:.6g}")
 
@@ -114,6 +116,7 @@ def main(argv=None):
                      help="find the start in this range by correlation with the bits")
     eye.add_argument("--bits", help="stimulus file with a '*bits' line")
     eye.add_argument("--first", type=int, default=0, help="index of the first measured bit in the pattern")
+    eye.add_argument("--threshold", type=float, default=0.0, help="slicer threshold in V")
     eye.add_argument("--prefix", default="eye_")
     eye.set_defaults(run=run_eye)
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import MeasureError
+from .waveform import check_number, waveform
 
 MIN_BITS = 8
 MIN_SAMPLES_PER_UI = 4
@@ -15,20 +16,7 @@ class EyeResult:
     height_mv: float
     width_ui: float
     phase_ui: float
-
-
-def _waveform(time, voltage):
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or voltage.ndim != 1 or time.size != voltage.size:
-        raise MeasureError("time and voltage must be lists of equal length")
-    if time.size < 2:
-        raise MeasureError("the waveform has fewer than two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
-    return time, voltage
+    floating_width_ui: float
 
 
 def _check_timing(time, ui, start, count, before, after):
@@ -69,22 +57,54 @@ def _best(values, candidates, tolerance):
     return candidates[(first + last) // 2]
 
 
-def _span(opening, index, phases, points):
-    """Width in UI of the positive run of `opening` around `index`, edges placed between samples."""
-    if opening[index] <= 0:
-        return 0.0
+def _run(values, index):
+    """First and last index of the positive run of `values` that holds `index`."""
     left, right = index, index
-    while left > 0 and opening[left - 1] > 0:
+    while left > 0 and values[left - 1] > 0:
         left -= 1
-    while right < opening.size - 1 and opening[right + 1] > 0:
+    while right < values.size - 1 and values[right + 1] > 0:
         right += 1
+    return left, right
+
+
+def _edges(values, left, right, phases, points):
+    """Phases in UI where the run from `left` to `right` begins and ends, placed between samples."""
     edge_left = phases[left]
     if left > 0:
-        edge_left -= opening[left] / (opening[left] - opening[left - 1]) / points
+        edge_left -= values[left] / (values[left] - values[left - 1]) / points
     edge_right = phases[right]
-    if right < opening.size - 1:
-        edge_right += opening[right] / (opening[right] - opening[right + 1]) / points
+    if right < values.size - 1:
+        edge_right += values[right] / (values[right] - values[right + 1]) / points
+    return edge_left, edge_right
+
+
+def _span(values, index, phases, points):
+    """Width in UI of the positive run of `values` around `index`, at most 1 UI."""
+    if values[index] <= 0:
+        return 0.0
+    edge_left, edge_right = _edges(values, *_run(values, index), phases, points)
     return float(min(edge_right - edge_left, 1.0))
+
+
+def _sliced(margin, centre, phases, points):
+    """(best index, width in UI) of the widest open run of `margin` that reaches into `centre`.
+
+    The best index is the sample nearest the middle of that run, kept inside
+    `centre`. None and 0 when the margin is nowhere positive in `centre`.
+    """
+    best, width, index = None, 0.0, centre[0]
+    while index <= centre[-1]:
+        if margin[index] <= 0:
+            index += 1
+            continue
+        left, right = _run(margin, index)
+        edge_left, edge_right = _edges(margin, left, right, phases, points)
+        span = float(min(edge_right - edge_left, 1.0))
+        if best is None or span > width:
+            middle = int(np.rint(((edge_left + edge_right) / 2 - phases[0]) * points))
+            best, width = int(np.clip(middle, max(left, centre[0]), min(right, centre[-1]))), span
+        index = right + 1
+    return best, width
 
 
 def _opening(folded, labels):
@@ -113,11 +133,12 @@ def _mean_labels(folded, centre, phases, points):
     return labels
 
 
-def measure_eye(time, voltage, ui, start, count, bits=None, points=200):
-    """Eye height and width of `count` bits starting at `start`.
+def measure_eye(time, voltage, ui, start, count, bits=None, points=200, threshold=0.0):
+    """Eye height and width of `count` bits starting at `start`, sliced at `threshold`.
 
-    time is in s and voltage in V (differential). Bit k of the measured
-    stretch is taken to lie in [start + k*ui, start + (k+1)*ui), give or take a
+    time is in s, voltage and threshold in V. The voltage is differential,
+    so a receiver slices it at the default 0 V. Bit k of the measured stretch
+    is taken to lie in [start + k*ui, start + (k+1)*ui), give or take a
     fraction of a UI: the best sampling phase is searched over that UI. The
     waveform is resampled at `points` phases a UI.
 
@@ -127,13 +148,26 @@ def measure_eye(time, voltage, ui, start, count, bits=None, points=200):
     the phase whose labels give the widest eye, which cannot tell an inverted
     waveform from a true one.
 
+    Width is the span of phase over which every high trace stays above the
+    threshold and every low trace below it, followed across the UI boundary
+    and at most 1 UI, as a slicer at that fixed threshold sees it. Where the
+    eye opens more than once, the widest such span that reaches into the
+    searched UI counts. The best phase is the middle of that span, kept inside
+    the searched UI, which is where a receiver's clock recovery centres its
+    sampling point between the crossings.
+
     The inner opening at a phase is the lowest high trace less the highest
-    low trace. Height is the largest opening over the UI, at the best phase.
-    Width is the span of phase around the best phase over which the opening
-    stays positive, followed across the UI boundary and at most 1 UI. A closed
-    eye gives a height of zero or less and a width of 0.
+    low trace. Height is the inner opening at the best phase. When the eye is
+    closed at the threshold, the width is 0 and the best phase is the one of
+    largest inner opening, whose height is then zero or less only if no
+    threshold opens the eye.
+
+    floating_width_ui is the width at a threshold that follows the phase: the
+    span around the phase of largest inner opening over which that opening
+    stays positive. It is kept for comparison only.
     """
-    time, voltage = _waveform(time, voltage)
+    time, voltage = waveform(time, voltage)
+    threshold = check_number("threshold", threshold)
     if int(points) != points or points < 16:
         raise MeasureError(f"points {points!r} must be a whole number of at least 16")
     points = int(points)
@@ -149,12 +183,19 @@ def measure_eye(time, voltage, ui, start, count, bits=None, points=200):
     # label the traces
     labels = _labels(bits, count) if bits is not None else _mean_labels(folded, centre, phases, points)
 
-    # find the inner opening and the best phase
+    # find the inner opening and its widest point
     opening = _opening(folded, labels)
     tolerance = 1e-6 * np.ptp(folded)
-    best = _best(opening, centre, tolerance)
-    height = float(opening[best])
-    return EyeResult(1e3 * height, _span(opening, best, phases, points), float(phases[best]))
+    floating = _best(opening, centre, tolerance)
+    floating_width = _span(opening, floating, phases, points)
+
+    # slice at the fixed threshold
+    # The margin must clear a small tolerance, so a trace that lies exactly on the threshold closes the eye.
+    margin = np.minimum(folded[labels].min(axis=0) - threshold, threshold - folded[~labels].max(axis=0))
+    best, width = _sliced(margin - tolerance, centre, phases, points)
+    if best is None:
+        best = floating
+    return EyeResult(1e3 * float(opening[best]), width, float(phases[best]), floating_width)
 
 
 def find_start(time, voltage, ui, bits, earliest, latest, points=50):
@@ -164,7 +205,7 @@ def find_start(time, voltage, ui, bits, earliest, latest, points=50):
     ui/points apart, and the start with the largest correlation between the
     samples (less their mean) and the bits (as +1 and -1) is returned, in s.
     """
-    time, voltage = _waveform(time, voltage)
+    time, voltage = waveform(time, voltage)
     if np.ndim(bits) != 1:
         raise MeasureError("bits must be a list")
     labels = _labels(bits, len(bits))

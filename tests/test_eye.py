@@ -122,6 +122,85 @@ def test_worst_trace_in_both_orders(bits, position, level):
     assert result.height_mv == pytest.approx(350, rel=0.01)
 
 
+# fixed 0 V slicer
+def skewed(bits, rise=0.0, fall=0.0, late=0.0, offset=0.0, edge=40e-12, level=0.2, step=1e-12):
+    """Trapezoidal NRZ at offset +- level starting at T0, rising and falling edges delayed apart.
+
+    Each change of level is a linear ramp of `edge` (0 to 100%) centred
+    `rise` or `fall` after the bit boundary, and `late` later again when the
+    old level had been held for two bits or more. Without an offset a ramp
+    crosses 0 V at its centre; an offset moves a rising crossing earlier and a
+    falling one later by offset * edge / (2 level).
+    """
+    times, values = [T0 - 2 * UI], [level * (2 * bits[0] - 1)]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = T0 + k * UI + (rise if bits[k] else fall)
+            centre += late if k >= 2 and bits[k - 2] == bits[k - 1] else 0.0
+            times += [centre - edge / 2, centre + edge / 2]
+            values += [level * (2 * bits[k - 1] - 1), level * (2 * bits[k] - 1)]
+    times.append(T0 + (len(bits) + 2) * UI)
+    values.append(values[-1])
+    time = np.arange(times[0], times[-1], step)
+    return time, offset + np.interp(time, times, values)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 20e-12), (20e-12, 50e-12)])
+def test_slicer_width_with_skewed_edges(bits, rise, fall):
+    # the eye opens after the later of the two crossings and closes at the earlier one
+    result = measure_eye(*skewed(bits, rise, fall), UI, START, COUNT, measured(bits))
+    print(rise, fall, result)
+    assert result.width_ui == pytest.approx(1 - 30e-12 / UI, abs=0.005)
+    assert result.floating_width_ui == pytest.approx(1.0, abs=0.005)
+    assert result.phase_ui == pytest.approx(0.5 + (rise + fall) / 2 / UI, abs=0.01)
+    assert result.height_mv == pytest.approx(400, rel=0.01)
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 0.0), (0.0, 40e-12)])
+def test_slicer_width_with_skew_and_late_edges(bits, rise, fall):
+    # opens at the latest crossing (the later kind, late) and closes at the earliest (the earlier kind)
+    result = measure_eye(*skewed(bits, rise, fall, late=30e-12), UI, START, COUNT, measured(bits))
+    print(rise, fall, result)
+    assert result.width_ui == pytest.approx(1 - 70e-12 / UI, abs=0.005)
+    assert result.phase_ui == pytest.approx(0.5 + 35e-12 / UI, abs=0.01)
+    assert result.height_mv == pytest.approx(400, rel=0.01)
+
+
+@pytest.mark.parametrize("offset, width", [(0.1, 0.8), (-0.1, 0.8), (0.05, 0.9)])
+def test_slicer_width_with_an_offset(bits, offset, width):
+    # 100 ps edges at +-0.2 V: each crossing moves by offset * 250 ps/V, rising and falling apart
+    time, voltage = skewed(bits, offset=offset, edge=100e-12)
+    result = measure_eye(time, voltage, UI, START, COUNT, measured(bits))
+    print(offset, result)
+    assert result.width_ui == pytest.approx(width, abs=0.005)
+    assert result.floating_width_ui == pytest.approx(1.0, abs=0.005)
+    assert result.phase_ui == pytest.approx(0.5, abs=0.01)
+    assert result.height_mv == pytest.approx(400, rel=0.01)
+    # a slicer at the offset sees the whole UI again
+    centred = measure_eye(time, voltage, UI, START, COUNT, measured(bits), threshold=offset)
+    assert centred.width_ui == pytest.approx(1.0, abs=0.005)
+
+
+def test_slicer_width_without_bits(bits):
+    result = measure_eye(*skewed(bits, 50e-12, 20e-12), UI, START, COUNT)
+    assert result.width_ui == pytest.approx(1 - 30e-12 / UI, abs=0.005)
+
+
+def test_offset_past_the_level_closes_the_slicer_eye(bits):
+    # the low level sits above 0 V: the inner eye is open, the slicer sees no eye
+    result = measure_eye(*skewed(bits, offset=0.25), UI, START, COUNT, measured(bits))
+    print(result)
+    assert result.width_ui == 0
+    assert result.floating_width_ui == pytest.approx(1.0, abs=0.005)
+    assert result.height_mv == pytest.approx(400, rel=0.01)
+
+
+@pytest.mark.parametrize("threshold", [np.nan, np.inf, "x", None])
+def test_bad_threshold_fails(bits, threshold):
+    with pytest.raises(MeasureError):
+        measure_eye(*skewed(bits), UI, START, COUNT, measured(bits), threshold=threshold)
+
+
 # alignment
 def test_find_start(bits):
     time, voltage = nrz(bits)

@@ -91,11 +91,11 @@ def test_edge_time(waveforms):
 
 def test_eye_of_the_stimulus(waveforms, capsys):
     folder, _, _ = waveforms
-    # keep D[n] alone
+    # keep D[n] alone, a logic level sliced at VDD/2
     rows = [line.split()[:2] for line in (folder / "stimulus.txt").read_text().splitlines()]
     (folder / "dn.txt").write_text("\n".join(" ".join(row) for row in rows) + "\n")
     assert main(["eye", str(folder / "dn.txt"), "--vectors", "1", "--bits", str(STIMULUS), "--first", "16",
-                 "--count", "127", "--start", str(TSTART + 16 * UI)]) == 0
+                 "--count", "127", "--start", str(TSTART + 16 * UI), "--threshold", str(VDD / 2)]) == 0
     out = capsys.readouterr().out
     print(out)
     figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, read_named, read_wrdata  # noqa: E402
 
 
 def write(path, text):
@@ -56,3 +56,30 @@ def test_garbled_files_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.txt", 1)
+
+
+def test_named_vectors(tmp_path):
+    path = write(tmp_path / "a.txt", " time v(xdp.c0) v(gp0)\n 0 1 2\n 1e-12 3 4\n")
+    scale, vectors = read_named(path)
+    assert np.array_equal(scale, [0, 1e-12])
+    assert list(vectors) == ["v(xdp.c0)", "v(gp0)"]
+    assert np.array_equal(vectors["v(xdp.c0)"], [1, 3])
+    assert np.array_equal(vectors["v(gp0)"], [2, 4])
+
+
+@pytest.mark.parametrize("text", [
+    " 0 1 2\n 1e-12 3 4\n",
+    " time v(a)\n 0 1 2\n",
+    " time v(a) time v(b)\n 0 1 0 2\n",
+    " time v(a) v(a)\n 0 1 2\n",
+    " time\n 0\n",
+    " time v(a) v(b)\n 0 1 x\n",
+])
+def test_garbled_named_files_fail(tmp_path, text):
+    with pytest.raises(MeasureError):
+        read_named(write(tmp_path / "a.txt", text))
+
+
+def test_missing_named_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_named(tmp_path / "absent.txt")
