@@ -12,9 +12,11 @@ vground vss 0 0
 vclk clk_src 0 pulse({vdd} 0 5n 40p 40p 4.96n 10n)
 ven en_src 0 dc {vdd}
 vref_on vref_en_src 0 dc {vdd}
+vcal_on cal_en_src 0 dc {vdd}
 xbuf_clk cal_clk clk_src vdd vss sg13g2_buf_1
 xbuf_en cmp_en en_src vdd vss sg13g2_buf_1
 xbuf_ref vref_en vref_en_src vdd vss sg13g2_buf_1
+xbuf_cal cal_en_p cal_en_src vdd vss sg13g2_buf_4
 
 * model zq as a searched source behind 300 ohm and 250 fF
 * estep adds a +-1 V pattern, scaled to +-1 mV only while the decision is timed
@@ -28,8 +30,9 @@ czq zq 0 250f
 vmid mid_src 0 dc {vdd/2}
 rmid mid_src mid 300
 cmid mid 0 250f
-* the real zq/mid selector in ludvane_replica_drive, zq selected, every other input low
-xsel zq mid inp vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
+* the real zq/mid selector in ludvane_replica_drive, set as in the PMOS search
+* cal_en_p high and cal_en_nb high with zq selected, trial and applied codes low
+xsel zq mid inp vss vss vss vss vss vss vss vss vss vss vss vss cal_en_p vdd vss
 + vss vss vss vss vss vss vss vss vss vss vss vss
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6
 + cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 vdd vss ludvane_replica_drive
@@ -66,7 +69,7 @@ let comparator_ua = -1e6*charge_cmp[last]/time[last]
 let reference_ua = -1e6*charge_ref[last]/time[last]
 print comparator_ua reference_ua
 
-* search inp-vref over +-51.2 mV in 11 halvings, reading cmp_out at the third rising clock edge
+* search inp-vref over +-51.2 mV in 11 halvings, reading cmp_out as the second strobe ends
 set lo = -0.0512
 set hi = 0.0512
 let step = 1
@@ -112,9 +115,13 @@ print decision_ns
 alter @estep[gain] = 0
 
 * read the supply with both blocks disabled and the clock running, after 40 ns to settle
+* The replica is off when idle, so zq and mid fall to vss.
 echo "reading the idle current"
 alter ven dc = 0
 alter vref_on dc = 0
+alter vcal_on dc = 0
+alter vzq dc = 0
+alter vmid dc = 0
 tran 10p 60n
 let last = length(time) - 1
 let charge_idle = integ((i(vsupply_cmp) + i(vsupply_ref))*(time gt 40n))
