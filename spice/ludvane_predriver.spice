@@ -3,90 +3,109 @@
 + gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 vdd vss
 
 * tap select
-* A NAND-NAND mux instead of transmission gates, so the data path sees gate load only and the
-* main and post paths stay identical.
+* A NAND-NAND mux keeps the data lines on gate load only. x is a symmetric NAND2, with both stacking
+* orders in parallel, so that a post-tap slice sees the same delay as a main-tap slice.
+* Edge times in the comments are 20 to 80% at slow_cold, from the drive bench on the schematic.
 XSP selb sel_post vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; static select, minimum
-XSN selb sel_post vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMAP am d_main vdd vdd sg13_lv_pmos w=0.50u l=0.13u  ; 12 of these load each data-path line
-XMAQ am selb vdd vdd sg13_lv_pmos w=0.50u l=0.13u
-XMAN am d_main mas vss sg13_lv_nmos w=0.60u l=0.13u
-XMAM mas selb vss vss sg13_lv_nmos w=0.60u l=0.13u
-XMBP ap d_post vdd vdd sg13_lv_pmos w=0.50u l=0.13u
-XMBQ ap sel_post vdd vdd sg13_lv_pmos w=0.50u l=0.13u
-XMBN ap d_post mbs vss sg13_lv_nmos w=0.60u l=0.13u
-XMBM mbs sel_post vss vss sg13_lv_nmos w=0.60u l=0.13u
-XMCP x am vdd vdd sg13_lv_pmos w=1.20u l=0.13u  ; fan-out 3 into the taper
-XMCQ x ap vdd vdd sg13_lv_pmos w=1.20u l=0.13u
-XMCN x am mcs vss sg13_lv_nmos w=1.40u l=0.13u
-XMCM mcs ap vss vss sg13_lv_nmos w=1.40u l=0.13u
+XSN selb sel_post vss vss sg13_lv_nmos w=0.15u l=0.13u  ; static select, minimum
+XMAP am d_main vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; am rises in 35 ps; 12 of these load each data line
+XMAQ am selb vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; as XMAP, so that both taps match
+XMAN am d_main mas vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; am falls in 37 ps
+XMAM mas selb vss vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAN
+XMBP ap d_post vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; post tap, as the main tap
+XMBQ ap sel_post vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; as XMAQ
+XMBN ap d_post mbs vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAN
+XMBM mbs sel_post vss vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAM
+XMCP x am vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; x rises in 36 ps
+XMCQ x ap vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; as XMCP
+XMCN x am mcs vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; half of each order, x falls in 36 ps
+XMCM mcs ap vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
+XMCO x ap mct vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN, post tap on top
+XMCR mct am vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
 
 * taper
-XI1P y x vdd vdd sg13_lv_pmos w=4.00u l=0.13u ng=2  ; fan-out 4
-XI1N y x vss vss sg13_lv_nmos w=2.00u l=0.13u
-XI2P d y vdd vdd sg13_lv_pmos w=16.00u l=0.13u ng=8  ; drives 14 leg gates, about 70 um of gate
-XI2N d y vss vss sg13_lv_nmos w=8.00u l=0.13u ng=4
+* Five inverters at a fan-out near 2, an odd count because the data lines arrive inverted.
+* P/N near 1.8 gives equal rise and fall with multi-finger devices. y4's PMOS and d's NMOS carry
+* 3.5% extra, which delays d's rise against its fall by about 4 ps at slow_cold, so that a rising
+* pad crosses together with the other pad's falling edge at every corner.
+XI1P y1 x vdd vdd sg13_lv_pmos w=1.35u l=0.13u ng=2  ; y1 rises in 38 ps
+XI1N y1 x vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; y1 falls in 38 ps
+XI2P y2 y1 vdd vdd sg13_lv_pmos w=2.75u l=0.13u ng=4  ; y2 rises in 36 ps
+XI2N y2 y1 vss vss sg13_lv_nmos w=1.50u l=0.13u ng=2  ; y2 falls in 37 ps
+XI3P y3 y2 vdd vdd sg13_lv_pmos w=5.15u l=0.13u ng=6  ; y3 rises in 37 ps
+XI3N y3 y2 vss vss sg13_lv_nmos w=2.90u l=0.13u ng=4  ; y3 falls in 36 ps
+XI4P y4 y3 vdd vdd sg13_lv_pmos w=10.75u l=0.13u ng=12  ; y4 rises in 35 ps
+XI4N y4 y3 vss vss sg13_lv_nmos w=5.60u l=0.13u ng=6  ; y4 falls in 36 ps
+XI5P d y4 vdd vdd sg13_lv_pmos w=20.60u l=0.13u ng=22  ; d rises in 37 ps
+XI5N d y4 vss vss sg13_lv_nmos w=11.25u l=0.13u ng=12  ; d falls in 36 ps
+
+* estimated wire load of d along the 14 leg gates
+Cwd d vss 8f
 
 * pull-up leg gates
-* NAND2 scaled 0.16 um P and 0.2 um N per leg unit for 45 to 60 ps edges at typical. The base leg's
-* second input is tied high so that it keeps the delay of the binary legs.
-XNAP0 gp0 d vdd vdd sg13_lv_pmos w=3.35u l=0.13u ng=2  ; 21 units
-XNAQ0 gp0 vdd vdd vdd sg13_lv_pmos w=3.35u l=0.13u ng=2
-XNAN0 gp0 d nas0 vss sg13_lv_nmos w=4.20u l=0.13u ng=3
-XNAM0 nas0 vdd vss vss sg13_lv_nmos w=4.20u l=0.13u ng=3
-XNAP1 gp1 d vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; 1 units
-XNAQ1 gp1 cp0 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-XNAN1 gp1 d nas1 vss sg13_lv_nmos w=0.20u l=0.13u
-XNAM1 nas1 cp0 vss vss sg13_lv_nmos w=0.20u l=0.13u
-XNAP2 gp2 d vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; 2 units
-XNAQ2 gp2 cp1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XNAN2 gp2 d nas2 vss sg13_lv_nmos w=0.40u l=0.13u
-XNAM2 nas2 cp1 vss vss sg13_lv_nmos w=0.40u l=0.13u
-XNAP3 gp3 d vdd vdd sg13_lv_pmos w=0.65u l=0.13u  ; 4 units
-XNAQ3 gp3 cp2 vdd vdd sg13_lv_pmos w=0.65u l=0.13u
-XNAN3 gp3 d nas3 vss sg13_lv_nmos w=0.80u l=0.13u
-XNAM3 nas3 cp2 vss vss sg13_lv_nmos w=0.80u l=0.13u
-XNAP4 gp4 d vdd vdd sg13_lv_pmos w=1.30u l=0.13u  ; 8 units
-XNAQ4 gp4 cp3 vdd vdd sg13_lv_pmos w=1.30u l=0.13u
-XNAN4 gp4 d nas4 vss sg13_lv_nmos w=1.60u l=0.13u
-XNAM4 nas4 cp3 vss vss sg13_lv_nmos w=1.60u l=0.13u
-XNAP5 gp5 d vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2  ; 16 units
-XNAQ5 gp5 cp4 vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=2
-XNAN5 gp5 d nas5 vss sg13_lv_nmos w=3.20u l=0.13u ng=2
-XNAM5 nas5 cp4 vss vss sg13_lv_nmos w=3.20u l=0.13u ng=2
-XNAP6 gp6 d vdd vdd sg13_lv_pmos w=5.10u l=0.13u ng=3  ; 32 units
-XNAQ6 gp6 cp5 vdd vdd sg13_lv_pmos w=5.10u l=0.13u ng=3
-XNAN6 gp6 d nas6 vss sg13_lv_nmos w=6.40u l=0.13u ng=4
-XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=6.40u l=0.13u ng=4
+* Each leg's gate is sized for its units plus 1.65 for fixed parasitics (legs 1 and 2 count as 2.5),
+* with 0.201 um of data PMOS and 0.143 um of data NMOS a unit. The code NMOS at the bottom of the stack
+* is 1.9 times wider, off the data path, and the code PMOS only holds a disabled leg off.
+* The base leg's second input is tied high so that it keeps the delay of the binary legs.
+XNAP0 gp0 d vdd vdd sg13_lv_pmos w=4.95u l=0.13u ng=6  ; 23 units, gp0 rises in 37 ps
+XNAQ0 gp0 vdd vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=2  ; tied off, the binary legs' drain load
+XNAN0 gp0 d nas0 vss sg13_lv_nmos w=3.55u l=0.13u ng=4  ; gp0 falls in 36 ps
+XNAM0 nas0 vdd vss vss sg13_lv_nmos w=6.80u l=0.13u ng=8  ; tied on, as a set code bit
+XNAP1 gp1 d vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; 1 unit, gp1 rises in 21 ps
+XNAQ1 gp1 cp0 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; holds a disabled leg off
+XNAN1 gp1 d nas1 vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; gp1 falls in 23 ps
+XNAM1 nas1 cp0 vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
+XNAP2 gp2 d vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; 2 units, gp2 rises in 26 ps
+XNAQ2 gp2 cp1 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; holds a disabled leg off
+XNAN2 gp2 d nas2 vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; gp2 falls in 29 ps
+XNAM2 nas2 cp1 vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
+XNAP3 gp3 d vdd vdd sg13_lv_pmos w=1.15u l=0.13u ng=2  ; 4 units, gp3 rises in 32 ps
+XNAQ3 gp3 cp2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled leg off
+XNAN3 gp3 d nas3 vss sg13_lv_nmos w=0.80u l=0.13u ng=2  ; gp3 falls in 36 ps
+XNAM3 nas3 cp2 vss vss sg13_lv_nmos w=1.55u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
+XNAP4 gp4 d vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=2  ; 8 units, gp4 rises in 35 ps
+XNAQ4 gp4 cp3 vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=2  ; holds a disabled leg off
+XNAN4 gp4 d nas4 vss sg13_lv_nmos w=1.40u l=0.13u ng=2  ; gp4 falls in 36 ps
+XNAM4 nas4 cp3 vss vss sg13_lv_nmos w=2.65u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
+XNAP5 gp5 d vdd vdd sg13_lv_pmos w=3.55u l=0.13u ng=4  ; 16 units, gp5 rises in 36 ps
+XNAQ5 gp5 cp4 vdd vdd sg13_lv_pmos w=0.90u l=0.13u ng=2  ; holds a disabled leg off
+XNAN5 gp5 d nas5 vss sg13_lv_nmos w=2.55u l=0.13u ng=4  ; gp5 falls in 38 ps
+XNAM5 nas5 cp4 vss vss sg13_lv_nmos w=4.90u l=0.13u ng=6  ; code bit, wide to cut the stack's resistance
+XNAP6 gp6 d vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=8  ; 32 units, gp6 rises in 38 ps
+XNAQ6 gp6 cp5 vdd vdd sg13_lv_pmos w=1.70u l=0.13u ng=2  ; holds a disabled leg off
+XNAN6 gp6 d nas6 vss sg13_lv_nmos w=4.85u l=0.13u ng=6  ; gp6 falls in 37 ps
+XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=9.30u l=0.13u ng=10  ; code bit, wide to cut the stack's resistance
 
 * pull-down leg gates
-* NOR2 on the complement of the code bit, so a set bit turns its leg on. The series PMOS is 0.4 um per
-* unit because the rising edge turns the leg on. The base leg's second input is tied low.
-XNOP0 gn0 d nos0 vdd sg13_lv_pmos w=8.40u l=0.13u ng=5  ; 21 units
-XNOQ0 nos0 vss vdd vdd sg13_lv_pmos w=8.40u l=0.13u ng=5
-XNON0 gn0 d vss vss sg13_lv_nmos w=2.10u l=0.13u ng=2
-XNOM0 gn0 vss vss vss sg13_lv_nmos w=2.10u l=0.13u ng=2
-XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=0.40u l=0.13u  ; 1 units
-XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-XNON1 gn1 d vss vss sg13_lv_nmos w=0.15u l=0.13u
-XNOM1 gn1 cnb0 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XNOP2 gn2 d nos2 vdd sg13_lv_pmos w=0.80u l=0.13u  ; 2 units
-XNOQ2 nos2 cnb1 vdd vdd sg13_lv_pmos w=0.80u l=0.13u
-XNON2 gn2 d vss vss sg13_lv_nmos w=0.20u l=0.13u
-XNOM2 gn2 cnb1 vss vss sg13_lv_nmos w=0.20u l=0.13u
-XNOP3 gn3 d nos3 vdd sg13_lv_pmos w=1.60u l=0.13u  ; 4 units
-XNOQ3 nos3 cnb2 vdd vdd sg13_lv_pmos w=1.60u l=0.13u
-XNON3 gn3 d vss vss sg13_lv_nmos w=0.40u l=0.13u
-XNOM3 gn3 cnb2 vss vss sg13_lv_nmos w=0.40u l=0.13u
-XNOP4 gn4 d nos4 vdd sg13_lv_pmos w=3.20u l=0.13u ng=2  ; 8 units
-XNOQ4 nos4 cnb3 vdd vdd sg13_lv_pmos w=3.20u l=0.13u ng=2
-XNON4 gn4 d vss vss sg13_lv_nmos w=0.80u l=0.13u
-XNOM4 gn4 cnb3 vss vss sg13_lv_nmos w=0.80u l=0.13u
-XNOP5 gn5 d nos5 vdd sg13_lv_pmos w=6.40u l=0.13u ng=4  ; 16 units
-XNOQ5 nos5 cnb4 vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=4
-XNON5 gn5 d vss vss sg13_lv_nmos w=1.60u l=0.13u
-XNOM5 gn5 cnb4 vss vss sg13_lv_nmos w=1.60u l=0.13u
-XNOP6 gn6 d nos6 vdd sg13_lv_pmos w=12.80u l=0.13u ng=7  ; 32 units
-XNOQ6 nos6 cnb5 vdd vdd sg13_lv_pmos w=12.80u l=0.13u ng=7
-XNON6 gn6 d vss vss sg13_lv_nmos w=3.20u l=0.13u ng=2
-XNOM6 gn6 cnb5 vss vss sg13_lv_nmos w=3.20u l=0.13u ng=2
+* NOR2 on the complement of the code bit, so a set bit turns its leg on. 0.166 um of data PMOS and
+* 0.064 um of data NMOS a unit, with the code PMOS at the supply 2.0 times wider.
+* The base leg's second input is tied low.
+XNOP0 gn0 d nos0 vdd sg13_lv_pmos w=4.10u l=0.13u ng=6  ; 23 units, gn0 rises in 33 ps
+XNOQ0 nos0 vss vdd vdd sg13_lv_pmos w=8.20u l=0.13u ng=10  ; tied on, as a set code bit
+XNON0 gn0 d vss vss sg13_lv_nmos w=1.60u l=0.13u ng=2  ; gn0 falls in 35 ps
+XNOM0 gn0 vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; tied off, the binary legs' drain load
+XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=0.70u l=0.13u ng=2  ; 1 unit, gn1 rises in 24 ps
+XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
+XNON1 gn1 d vss vss sg13_lv_nmos w=0.25u l=0.13u  ; gn1 falls in 25 ps
+XNOM1 gn1 cnb0 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
+XNOP2 gn2 d nos2 vdd sg13_lv_pmos w=0.70u l=0.13u ng=2  ; 2 units, gn2 rises in 28 ps
+XNOQ2 nos2 cnb1 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
+XNON2 gn2 d vss vss sg13_lv_nmos w=0.25u l=0.13u  ; gn2 falls in 32 ps
+XNOM2 gn2 cnb1 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
+XNOP3 gn3 d nos3 vdd sg13_lv_pmos w=0.95u l=0.13u ng=2  ; 4 units, gn3 rises in 31 ps
+XNOQ3 nos3 cnb2 vdd vdd sg13_lv_pmos w=1.90u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
+XNON3 gn3 d vss vss sg13_lv_nmos w=0.35u l=0.13u  ; gn3 falls in 37 ps
+XNOM3 gn3 cnb2 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
+XNOP4 gn4 d nos4 vdd sg13_lv_pmos w=1.60u l=0.13u ng=2  ; 8 units, gn4 rises in 32 ps
+XNOQ4 nos4 cnb3 vdd vdd sg13_lv_pmos w=3.20u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
+XNON4 gn4 d vss vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; gn4 falls in 38 ps
+XNOM4 gn4 cnb3 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; holds a disabled leg off
+XNOP5 gn5 d nos5 vdd sg13_lv_pmos w=2.90u l=0.13u ng=4  ; 16 units, gn5 rises in 33 ps
+XNOQ5 nos5 cnb4 vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=6  ; code bit, wide to cut the stack's resistance
+XNON5 gn5 d vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; gn5 falls in 36 ps
+XNOM5 gn5 cnb4 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=2  ; holds a disabled leg off
+XNOP6 gn6 d nos6 vdd sg13_lv_pmos w=5.55u l=0.13u ng=6  ; 32 units, gn6 rises in 33 ps
+XNOQ6 nos6 cnb5 vdd vdd sg13_lv_pmos w=11.20u l=0.13u ng=12  ; code bit, wide to cut the stack's resistance
+XNON6 gn6 d vss vss sg13_lv_nmos w=2.15u l=0.13u ng=4  ; gn6 falls in 38 ps
+XNOM6 gn6 cnb5 vss vss sg13_lv_nmos w=1.00u l=0.13u ng=2  ; holds a disabled leg off
 .ends ludvane_predriver
