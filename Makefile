@@ -4,11 +4,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ludvane.toml
 CORNER ?= typical
+CORES ?= 2
 
 RTL_SOURCES := rtl/ludvane_cal.sv rtl/ludvane_ctrl.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/ludvane_cosim.sv
 
-.PHONY: all rtl rtl-synth test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream crossings plots clean
+.PHONY: all rtl rtl-synth test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream crossings \
+        resistance-mismatch comparator-mismatch apply-skew whole-crossing plots clean
 
 all: rtl
 
@@ -41,23 +43,37 @@ bench-lib:
 	$(PYTHON) tools/gen_stimulus.py
 
 # recorded runs, outside CI
-records: slice-sweep zq-open zq-short apply-midstream crossings
+records: slice-sweep zq-open zq-short apply-midstream crossings whole-crossing apply-skew resistance-mismatch \
+         comparator-mismatch
 
 slice-sweep:
 	$(PYTHON) tools/record.py slice_sweep
 
-zq-open: rtl
+zq-open: rtl core-netlist
 	$(PYTHON) tools/record.py whole_zq_open
 
-zq-short: rtl
+zq-short: rtl core-netlist
 	$(PYTHON) tools/record.py whole_zq_short
 
-apply-midstream: rtl
+apply-midstream: rtl core-netlist
 	$(PYTHON) tools/record.py whole_apply_midstream
 
 # the corner crossings, once before the corners count as closed
-crossings:
-	for bench in slice_sweep comparator resistance levels; do $(PYTHON) tools/record.py crossing_$$bench || exit 1; done
+crossings: rtl core-netlist
+	for bench in slice_sweep comparator resistance levels drive; do $(PYTHON) tools/record.py crossing_$$bench || exit 1; done
+
+whole-crossing: rtl core-netlist
+	$(PYTHON) tools/record.py whole_crossing
+
+# 200 fixed-seed mismatch samples, several hours of CPU
+resistance-mismatch: core-netlist
+	$(PYTHON) tools/record.py resistance_mismatch -j $(CORES)
+
+comparator-mismatch:
+	$(PYTHON) tools/record.py comparator_mismatch -j $(CORES)
+
+apply-skew:
+	$(PYTHON) tools/record.py apply_skew
 
 # datasheet plots from the last slice sweep and whole run; needs matplotlib
 plots:
@@ -65,3 +81,40 @@ plots:
 
 clean:
 	rm -rf build
+
+# drawn output core: GDS, merged extraction, its own sign-off and its picture
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+CORE := build/layout
+
+.PHONY: core core-layout core-netlist core-signoff core-png
+
+core: core-netlist
+
+core-layout: $(CORE)/ludvane_core.gds
+
+core-netlist: $(CORE)/ludvane_core.spice
+
+# The benches that hold ludvane_core simulate its merged extraction.
+signoff whole: core-netlist
+
+$(CORE)/ludvane_core.gds: layout/ludvane_core.tcl layout/extblock.py
+	mkdir -p $(CORE)
+	rm -f $(CORE)/ludvane_core_magic.gds $@
+	cd $(CORE) && $(MAGIC) ../../layout/ludvane_core.tcl </dev/null >ludvane_core.log 2>&1; \
+		grep "^ludvane_core:" ludvane_core.log; grep -q "^ludvane_core: wrote" ludvane_core.log || { tail -5 ludvane_core.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(CORE)/ludvane_core_magic.gds $@
+
+$(CORE)/ludvane_core_flat.spice: $(CORE)/ludvane_core.gds layout/extract.tcl
+	rm -f $@
+	cd $(CORE) && $(MAGIC) ../../layout/extract.tcl </dev/null >extract.log 2>&1; \
+		grep "^ludvane_core:" extract.log; grep -q "^ludvane_core: wrote" extract.log || { tail -5 extract.log; exit 1; }
+
+$(CORE)/ludvane_core.spice: $(CORE)/ludvane_core_flat.spice layout/merge_fingers.py spice/ludvane_core.spice
+	$(PYTHON) layout/merge_fingers.py $(CORE)/ludvane_core_flat.spice spice/ludvane_core.spice $@
+
+core-signoff: core-netlist
+	$(SIGNOFF) run signoff/core.toml
+
+core-png: core-layout
+	klayout -zz -r layout/picture.py -rd gds=$(CORE)/ludvane_core.gds -rd png=doc/core_layout.png
