@@ -15,7 +15,10 @@ STATES = {"11": (1, 1), "10": (1, 0), "01": (0, 1), "00": (0, 0)}
 
 def settled_levels(env, workdir, code_p, code_n):
     """differential pad voltage of every setting and data state, driving the line into its termination"""
-    keys = [(setting, name) for setting in lb.SETTINGS for name in STATES]
+    # Each DC point starts from the last, and a data change flips gates and can cost gmin stepping, so
+    # the states run in Gray order, one data bit changing at a time.
+    order = ["11", "10", "00", "01"]
+    keys = [(setting, name) for setting in lb.SETTINGS for name in (order if setting % 2 == 0 else order[::-1])]
     states = [(setting, *STATES[name]) for setting, name in keys]
     rows = lb.sweep_states(env, "Ludvane settled pad levels", code_p, code_n, lb.LINE, states,
                            ["v(padp)", "v(padn)"], workdir, "levels", BENCH)

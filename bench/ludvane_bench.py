@@ -219,14 +219,27 @@ def search(env, workdir, bench):
 
 
 def state_sources(env, states):
-    """logic-side post selects and data levels that follow the dc value of Vstate, one state an integer"""
+    """logic-side levels that follow the dc value of Vstate, one state an integer
+
+    A state is (setting, dn, dn1), or (setting, dn, dn1, code_p, code_n) when the applied codes
+    change with the state too.
+    """
     vdd = float(env["SIGNOFF_VDD"])
     names = ["post0", "post1", "post2", "ldn", "ldn1"]
+    with_codes = all(len(state) == 5 for state in states)
+    if not with_codes and any(len(state) != 3 for state in states):
+        raise BenchError("every state must carry codes, or none")
+    if with_codes:
+        names += [f"applied_p{k}" for k in range(6)] + [f"applied_n{k}" for k in range(6)]
     lines = ["Vstate state 0 0"]
     for index, name in enumerate(names):
         points = []
-        for k, (setting, dn, dn1) in enumerate(states):
-            level = (list(SETTINGS[setting]) + [dn, dn1])[index] * vdd
+        for k, state in enumerate(states):
+            setting, dn, dn1 = state[:3]
+            bits = list(SETTINGS[setting]) + [dn, dn1]
+            if with_codes:
+                bits += [state[3] >> bit & 1 for bit in range(6)] + [state[4] >> bit & 1 for bit in range(6)]
+            level = bits[index] * vdd
             points += [f"({k - 0.45:g}, {level:g})", f"({k + 0.45:g}, {level:g})"]
         lines.append(f"E{name} {name} 0 TABLE {{V(state)}} = " + " ".join(points))
     return "\n".join(lines)
@@ -241,11 +254,15 @@ def trimmed_codes(env, workdir, bench):
 
 
 def top_deck(env, title, applied_p, applied_n, load, states, control):
-    """ludvane_top with static codes, the given pad load, and the states that Vstate selects"""
+    """ludvane_top with the given pad load and the states that Vstate selects
+
+    The applied codes are static, or follow the states when applied_p and applied_n are None.
+    """
     logic = []
     for k in range(6):
-        logic.append(f"Vapplied_p{k} applied_p{k} 0 {'{vdd}' if applied_p >> k & 1 else '0'}")
-        logic.append(f"Vapplied_n{k} applied_n{k} 0 {'{vdd}' if applied_n >> k & 1 else '0'}")
+        if applied_p is not None:
+            logic.append(f"Vapplied_p{k} applied_p{k} 0 {'{vdd}' if applied_p >> k & 1 else '0'}")
+            logic.append(f"Vapplied_n{k} applied_n{k} 0 {'{vdd}' if applied_n >> k & 1 else '0'}")
         logic.append(f"Vtrial_p{k} trial_p{k} 0 0")
         logic.append(f"Vtrial_n{k} trial_n{k} 0 0")
     for name in ("cal_en_p", "cal_en_n", "sel_mid", "cmp_en", "vref_en", "cal_clk"):

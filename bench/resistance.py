@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ludvane output resistance bench"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -14,21 +15,28 @@ FORCED = """Vpadp padp 0 {vdd/2}
 Vpadn padn 0 {vdd/2}"""
 
 
-def forced_points(env, workdir, code_p, code_n, name, settings):
-    """pull-up and pull-down of both pads at the given settings, pads forced to VDD/2"""
-    # with D[n] high and D[n-1] low every slice of padp pulls up, whatever the setting
-    states = [(setting, dn, dn1) for setting in settings for dn, dn1 in ((1, 0), (0, 1))]
-    rows = lb.sweep_states(env, "Ludvane forced-pad resistance", code_p, code_n, FORCED, states,
-                           ["v(padp)", "i(vpadp)", "v(padn)", "i(vpadn)"], workdir, name, BENCH)
+def forced_points(env, workdir, trimmed, reset):
+    """pull-up and pull-down of both pads, pads forced to VDD/2, at the trimmed codes for every setting
+    and, unless reset is None, at the reset codes for the main-only setting"""
+    # With D[n] high and D[n-1] low every slice of padp pulls up, whatever the setting. Each DC point
+    # starts from the last one, and a change of data or code flips gates and costs gmin stepping, so
+    # the settings are swept with the data held, and both code sets share one run.
+    settings = list(lb.SETTINGS)
+    states = ([(setting, 1, 0, *trimmed) for setting in settings]
+              + [(setting, 0, 1, *trimmed) for setting in reversed(settings)]
+              + ([(0, 0, 1, *reset), (0, 1, 0, *reset)] if reset else []))
+    rows = lb.sweep_states(env, "Ludvane forced-pad resistance", None, None, FORCED, states,
+                           ["v(padp)", "i(vpadp)", "v(padn)", "i(vpadn)"], workdir, "forced", BENCH)
 
     vdd = float(env["SIGNOFF_VDD"])
-    pullup, pulldown = [], []
-    for (setting, dn, _), (vpadp, ipadp, vpadn, ipadn) in zip(states, rows):
+    points = {"trimmed": ([], []), "reset": ([], [])}
+    for index, ((setting, dn, *_), (vpadp, ipadp, vpadn, ipadn)) in enumerate(zip(states, rows)):
         high, low = ((vpadp, ipadp), (vpadn, ipadn)) if dn else ((vpadn, ipadn), (vpadp, ipadp))
+        pullup, pulldown = points["trimmed" if index < 2 * len(settings) else "reset"]
         # a source's current is positive into its + node, which is where a pull-up pushes it
         pullup.append((setting, pullup_ohm(vdd, high[0], high[1])))
         pulldown.append((setting, pulldown_ohm(low[0], -low[1])))
-    return pullup, pulldown
+    return points["trimmed"], points["reset"]
 
 
 def body():
@@ -40,17 +48,22 @@ def body():
         print(f"{name} = {found[name]}")
     print(f"vref_error_mv = {found['vref_error_mv']:.3f}")
 
-    pullup, pulldown = forced_points(env, workdir, found["applied_p"], found["applied_n"], "trimmed", lb.SETTINGS)
-    for setting, ohm in pullup:
+    # The error at the reset codes is a figure of the plain run. A mismatch sample is judged on the
+    # trimmed resistance alone, so it skips those two points and their costly change of code.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    trimmed = (found["applied_p"], found["applied_n"])
+    reset = None if sample else (lb.RESET_CODE, lb.RESET_CODE)
+    (pullup, pulldown), (reset_up, reset_down) = forced_points(env, workdir, trimmed, reset)
+    for setting, ohm in sorted(pullup):
         print(f"{BENCH}: setting {setting}, pull-up {ohm:.2f} ohm")
         print(f"pullup_ohm = {ohm:.3f}")
-    for setting, ohm in pulldown:
+    for setting, ohm in sorted(pulldown):
         print(f"{BENCH}: setting {setting}, pull-down {ohm:.2f} ohm")
         print(f"pulldown_ohm = {ohm:.3f}")
 
     # the reset codes at the main-only setting; the tap setting moves no static level
-    reset_up, reset_down = forced_points(env, workdir, lb.RESET_CODE, lb.RESET_CODE, "reset", [0])
-    print(f"pretrim_error_pct = {error_pct(worst(ohm for _, ohm in reset_up + reset_down)):.2f}")
+    if not sample:
+        print(f"pretrim_error_pct = {error_pct(worst(ohm for _, ohm in reset_up + reset_down)):.2f}")
 
 
 if __name__ == "__main__":

@@ -32,7 +32,11 @@ def body():
 
     found = lb.trimmed_codes(env, workdir, BENCH)
 
-    keys = [(setting, name) for setting in lb.SETTINGS for name in STATES]
+    # In the transition state (10) every slice drives the same way, whatever the setting, and at the
+    # main-only setting the settled state (11) is that same state. Each .ac costs a fresh operating
+    # point of the whole top level, so that state is solved once and the settled states of the three
+    # de-emphasis settings follow it.
+    keys = [(0, "10")] + [(setting, "11") for setting in lb.SETTINGS if setting]
     states = [(setting, *STATES[name]) for setting, name in keys]
     control = []
     for index, (setting, name) in enumerate(keys):
@@ -46,16 +50,15 @@ def body():
                        "\n".join(control))
     lb.run(deck, "return_loss", workdir, BENCH)
 
-    for setting in lb.SETTINGS:
-        for name in STATES:
-            frequency, (z11, z21) = read_wrdata(workdir / f"rl_{setting}_{name}_p.txt", 2, complex_values=True)
-            other, (z12, z22) = read_wrdata(workdir / f"rl_{setting}_{name}_n.txt", 2, complex_values=True)
-            if not np.array_equal(frequency, other):
-                raise lb.BenchError(f"{BENCH}: the two runs of setting {setting}, state {name} differ in frequency")
-            impedance = np.stack([np.stack([z11, z12], axis=-1), np.stack([z21, z22], axis=-1)], axis=-2)
-            loss, where = differential_return_loss(frequency, impedance, fmax=2e9)
-            print(f"{BENCH}: setting {setting}, state {name}, worst {loss:.2f} dB at {where / 1e9:.3f} GHz")
-            print(f"differential_db = {loss:.3f}")
+    for setting, name in keys:
+        frequency, (z11, z21) = read_wrdata(workdir / f"rl_{setting}_{name}_p.txt", 2, complex_values=True)
+        other, (z12, z22) = read_wrdata(workdir / f"rl_{setting}_{name}_n.txt", 2, complex_values=True)
+        if not np.array_equal(frequency, other):
+            raise lb.BenchError(f"{BENCH}: the two runs of setting {setting}, state {name} differ in frequency")
+        impedance = np.stack([np.stack([z11, z12], axis=-1), np.stack([z21, z22], axis=-1)], axis=-2)
+        loss, where = differential_return_loss(frequency, impedance, fmax=2e9)
+        print(f"{BENCH}: setting {setting}, state {name}, worst {loss:.2f} dB at {where / 1e9:.3f} GHz")
+        print(f"differential_db = {loss:.3f}")
 
 
 if __name__ == "__main__":

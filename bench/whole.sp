@@ -10,37 +10,47 @@ Ludvane whole circuit: calibration, then one PRBS7 period through the line at 6 
 .include spice/ludvane_top.spice
 
 * timeline
-* Reset ends at 15 ns and cal_req rises at 42.3 ns, between clock edges. The search ends near 250 ns,
-* the data start at 260 ns and the last of 143 bits leaves at 295.75 ns. From 298 ns the pads are forced
+* Reset ends at 15 ns and cal_req rises at 22.3 ns, between clock edges. The search ends near 230 ns,
+* the data start at 240 ns and the last of 143 bits leaves at 275.75 ns. From 278 ns the pads are forced
 * to VDD/2 with all slices pulling one way, then the other, to read the applied codes' resistance.
-.param tdata = 260n
-.param ttail = 298n
+.param tdata = 240n
+.param ttail = 278n
 .param zq_ohm = 600
 
-Vdd vdd 0 {vdd}
+* package
+* A wire-bonded package with two supply and two ground pins. Each pin is taken as 1 nH and 0.1 ohm
+* (about 1 mm of bond wire at the usual 1 nH/mm, with its lead), and the pins of one rail in parallel,
+* without their mutual inductance. These are assumed values, not a vendor's model. The IP and every
+* on-die cell of the bench run on vdd and vss; the sources, the line and its termination sit on the
+* board's ground, node 0.
+Vdd vdd_board 0 {vdd}
+Rpkg_vdd vdd_board vdd_pin 0.05
+Lpkg_vdd vdd_pin vdd 0.5n
+Rpkg_vss vss vss_pin 0.05
+Lpkg_vss vss_pin 0 0.5n
 
 * calibration clock, reset, request and setting, each through a kit buffer
 Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 4.97n 10n)
 Rclk clk_src clk_in 50
-Xbclk cal_clk clk_in vdd 0 sg13g2_buf_4
+Xbclk cal_clk clk_in vdd vss sg13g2_buf_4
 Vrst rst_src 0 pwl(0 0 15n 0 15.03n {vdd})
-Xbrst rst_n rst_src vdd 0 sg13g2_buf_1
-Vreq req_src 0 pwl(0 0 42.3n 0 42.33n {vdd})
-Xbreq cal_req req_src vdd 0 sg13g2_buf_1
-Xbde1 deemph1 vdd vdd 0 sg13g2_buf_1
-Xbde0 deemph0 vdd vdd 0 sg13g2_buf_1
+Xbrst rst_n rst_src vdd vss sg13g2_buf_1
+Vreq req_src 0 pwl(0 0 22.3n 0 22.33n {vdd})
+Xbreq cal_req req_src vdd vss sg13g2_buf_1
+Xbde1 deemph1 vdd vdd vss sg13g2_buf_1
+Xbde0 deemph0 vdd vdd vss sg13g2_buf_1
 
 * data
 * The PRBS source runs until the tail, where a second pair of sources holds D[n] high and D[n-1] low,
 * then the reverse. The blend weight moves over 30 ps.
-Xprbs prbs_dn prbs_dn1 vdd 0 ludvane_prbs7 tstart={tdata}
+Xprbs prbs_dn prbs_dn1 vdd vss ludvane_prbs7 tstart={tdata}
 Vblend blend 0 pwl(0 1 {ttail} 1 {ttail+30p} 0)
 Vtaildn tail_dn 0 pwl(0 {vdd} {ttail+4n} {vdd} {ttail+4.03n} 0)
 Vtaildn1 tail_dn1 0 pwl(0 0 {ttail+4n} 0 {ttail+4.03n} {vdd})
 Bdn dn_src 0 v = v(prbs_dn)*v(blend) + v(tail_dn)*(1 - v(blend))
 Bdn1 dn1_src 0 v = v(prbs_dn1)*v(blend) + v(tail_dn1)*(1 - v(blend))
-Xbdn dn dn_src vdd 0 sg13g2_buf_4
-Xbdn1 dn1 dn1_src vdd 0 sg13g2_buf_4
+Xbdn dn dn_src vdd vss sg13g2_buf_4
+Xbdn1 dn1 dn1_src vdd vss sg13g2_buf_4
 
 * calibration logic
 Xlogic cal_clk rst_n cal_req cmp_out deemph1 deemph0
@@ -49,7 +59,7 @@ Xlogic cal_clk rst_n cal_req cmp_out deemph1 deemph0
 + trial_p0 trial_p1 trial_p2 trial_p3 trial_p4 trial_p5
 + trial_n0 trial_n1 trial_n2 trial_n3 trial_n4 trial_n5
 + cal_en_p cal_en_n sel_mid cmp_en vref_en cal_done cal_err post0 post1 post2
-+ vdd 0 ludvane_logic
++ vdd vss ludvane_logic
 
 * transmit driver
 Xtop drvp drvn zq dn dn1 cal_clk cmp_out
@@ -57,18 +67,18 @@ Xtop drvp drvn zq dn dn1 cal_clk cmp_out
 + applied_n0 applied_n1 applied_n2 applied_n3 applied_n4 applied_n5
 + trial_p0 trial_p1 trial_p2 trial_p3 trial_p4 trial_p5
 + trial_n0 trial_n1 trial_n2 trial_n3 trial_n4 trial_n5
-+ cal_en_p cal_en_n sel_mid cmp_en vref_en post0 post1 post2 vdd 0 ludvane_top
++ cal_en_p cal_en_n sel_mid cmp_en vref_en post0 post1 post2 vdd vss ludvane_top
 
 * zq pin
-Xzqpad zq vdd 0 ludvane_pad
+Xzqpad zq vdd vss ludvane_pad
 Rzq zq 0 {zq_ohm}
 
 * pads, line and termination
 * The sense sources read the driver's current for the tail's resistance check.
 Vsensep drvp padp 0
 Vsensen drvn padn 0
-Xppad padp vdd 0 ludvane_pad
-Xnpad padn vdd 0 ludvane_pad
+Xppad padp vdd vss ludvane_pad
+Xnpad padn vdd vss ludvane_pad
 Xline padp padn farp farn ludvane_line
 Xterm farp farn ludvane_term
 
@@ -81,60 +91,76 @@ Sforcen padn force relay 0 relay_model
 
 .control
 set num_threads=1
-save v(farp) v(farn) v(padp) v(padn) v(cal_req) v(cal_done) v(cal_err) i(vdd) i(vsensep) i(vsensen)
+save v(farp) v(farn) v(padp) v(padn) v(vdd) v(vss) v(cal_req) v(cal_done) v(cal_err) i(vdd) i(vsensep) i(vsensen)
+save v(xtop.vref) v(xtop.mid)
 save v(applied_p0) v(applied_p1) v(applied_p2) v(applied_p3) v(applied_p4) v(applied_p5)
 save v(applied_n0) v(applied_n1) v(applied_n2) v(applied_n3) v(applied_n4) v(applied_n5)
-tran 10p 306n 0 100p
+tran 10p 286n 0 100p
 rusage accept traniter trantime
 let supply = @vdd[dc]
 let half = supply/2
+let die = v(vdd) - v(vss)
 
 * calibration cycles, counted in 10 ns clock periods from cal_req
-meas tran t_request when v(cal_req)=half rise=1
-meas tran t_done when v(cal_done)=half rise=1 td=2n
+meas tran t_request when v(cal_req,vss)=half rise=1
+meas tran t_done when v(cal_done,vss)=half rise=1 td=2n
 let cal_cycles = ceil((t_done - t_request)/10n)
-meas tran cal_err_level find v(cal_err) at=295n
+meas tran cal_err_level find v(cal_err,vss) at=275n
 let cal_err = cal_err_level gt half
 print cal_cycles cal_err
 
 * applied codes at the end of the PRBS period
-meas tran level_p0 find v(applied_p0) at=295n
-meas tran level_p1 find v(applied_p1) at=295n
-meas tran level_p2 find v(applied_p2) at=295n
-meas tran level_p3 find v(applied_p3) at=295n
-meas tran level_p4 find v(applied_p4) at=295n
-meas tran level_p5 find v(applied_p5) at=295n
-meas tran level_n0 find v(applied_n0) at=295n
-meas tran level_n1 find v(applied_n1) at=295n
-meas tran level_n2 find v(applied_n2) at=295n
-meas tran level_n3 find v(applied_n3) at=295n
-meas tran level_n4 find v(applied_n4) at=295n
-meas tran level_n5 find v(applied_n5) at=295n
+meas tran level_p0 find v(applied_p0,vss) at=275n
+meas tran level_p1 find v(applied_p1,vss) at=275n
+meas tran level_p2 find v(applied_p2,vss) at=275n
+meas tran level_p3 find v(applied_p3,vss) at=275n
+meas tran level_p4 find v(applied_p4,vss) at=275n
+meas tran level_p5 find v(applied_p5,vss) at=275n
+meas tran level_n0 find v(applied_n0,vss) at=275n
+meas tran level_n1 find v(applied_n1,vss) at=275n
+meas tran level_n2 find v(applied_n2,vss) at=275n
+meas tran level_n3 find v(applied_n3,vss) at=275n
+meas tran level_n4 find v(applied_n4,vss) at=275n
+meas tran level_n5 find v(applied_n5,vss) at=275n
 let code_p = 1*(level_p0 gt half) + 2*(level_p1 gt half) + 4*(level_p2 gt half) + 8*(level_p3 gt half) + 16*(level_p4 gt half) + 32*(level_p5 gt half)
 let code_n = 1*(level_n0 gt half) + 2*(level_n1 gt half) + 4*(level_n2 gt half) + 8*(level_n3 gt half) + 16*(level_n4 gt half) + 32*(level_n5 gt half)
 print code_p code_n
 
 * power over one PRBS7 period at 6 dB, calibration idle
-meas tran supply_current avg i(vdd) from=264n to=295.75n
+meas tran supply_current avg i(vdd) from=244n to=275.75n
 let power_mw = -1000*supply*supply_current
 print power_mw
 
+* idle calibration nodes after Apply, against the die's ground
+meas tran vref_idle find v(xtop.vref,vss) at=275n
+meas tran mid_idle find v(xtop.mid,vss) at=275n
+let vref_idle_mv = 1000*vref_idle
+let mid_idle_mv = 1000*mid_idle
+print vref_idle_mv mid_idle_mv
+
 * resistance of the applied codes, pads forced to VDD/2
-meas tran pullup_p_current find i(vsensep) at=301.5n
-meas tran pulldown_n_current find i(vsensen) at=301.5n
-meas tran pulldown_p_current find i(vsensep) at=305.5n
-meas tran pullup_n_current find i(vsensen) at=305.5n
-let trimmed_pullup_ohm = (supply - half)/pullup_p_current
+* Each resistance is taken against the die's rails, because the package drops a few mV.
+meas tran pullup_p_current find i(vsensep) at=281.5n
+meas tran pulldown_n_current find i(vsensen) at=281.5n
+meas tran pulldown_p_current find i(vsensep) at=285.5n
+meas tran pullup_n_current find i(vsensen) at=285.5n
+meas tran up_p_drop find v(vdd,padp) at=281.5n
+meas tran down_n_drop find v(padn,vss) at=281.5n
+meas tran down_p_drop find v(padp,vss) at=285.5n
+meas tran up_n_drop find v(vdd,padn) at=285.5n
+let trimmed_pullup_ohm = up_p_drop/pullup_p_current
 print trimmed_pullup_ohm
-let trimmed_pullup_ohm = (supply - half)/pullup_n_current
+let trimmed_pullup_ohm = up_n_drop/pullup_n_current
 print trimmed_pullup_ohm
-let trimmed_pulldown_ohm = -half/pulldown_n_current
+let trimmed_pulldown_ohm = -down_n_drop/pulldown_n_current
 print trimmed_pulldown_ohm
-let trimmed_pulldown_ohm = -half/pulldown_p_current
+let trimmed_pulldown_ohm = -down_p_drop/pulldown_p_current
 print trimmed_pulldown_ohm
 
-* far-end waveform for the eye
+* waveforms for the eye, the pads' edges and common mode, and the die's supply
 let far = v(farp) - v(farn)
 wrdata far.txt far
+wrdata pads.txt v(padp) v(padn)
+wrdata supply.txt die
 .endc
 .end

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and once more later by
-reading the plan against the specification. The table keeps each failing case, its severity, the fix
-taken here, and the test or run that covers it. Where the run does not exist yet, the entry says so and
-the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, once more by reading the
+plan against the specification, and a third time on the first cut's schematic at the four corners. Each
+table keeps the failing case, its severity, the fix taken here, and the test or run that covers it.
+Where a run does not exist yet, the entry says so and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -29,17 +29,19 @@ First review
    * - D2
      - Trim range centred on the wrong code, guards that cannot all be kept.
      - serious
-     - Units sized from a one-slice code sweep at every corner. R_s had to go below the plan's 300 to
-       400 ohm (see below); typical trims near code 16.
-     - ``make slice-sweep`` (``records/slice_sweep.txt``); the resistance bench prints ``code_p`` and
-       ``code_n`` at every corner.
+     - Units sized from a one-slice code sweep at every corner and crossing. With the NMOS unit as two
+       short fingers in series, R_s is 406 ohm and typical trims near code 20 (pull-up) and 16
+       (pull-down); fast_cold keeps 2.6 codes above zero and slow_hot 8.5 below 63.
+     - ``make slice-sweep`` and ``make crossings`` (``records/slice_sweep.txt``,
+       ``records/crossing_slice_sweep.txt``); the resistance bench prints ``code_p`` and ``code_n`` at
+       every corner.
    * - D3
      - A search that compares node voltages in .control never sees the comparator.
      - serious
      - Every bench search takes each decision from a transient strobe of ``ludvane_comparator`` fed by
        ``ludvane_vref`` through the real selector; the whole circuit runs the logic through d_cosim.
-     - Resistance, levels and return-loss benches. The planted swap of the comparator inputs is not
-       built yet.
+     - Resistance, levels and return-loss benches; the planted fault
+       ``tests/faults/comparator_inputs_swapped.patch`` must fail ``rout_pullup`` in the sign-off run.
    * - D4
      - Kickback on unequal input networks; weak selector switches at slow_cold.
      - serious
@@ -50,15 +52,17 @@ First review
    * - D5
      - An extracted core with one device a finger pushes the whole circuit past its time-out.
      - serious
-     - The whole bench prints its device count, accepted timepoints and CPU seconds. The core is not
-       drawn yet, so the merged-leg extraction does not exist.
-     - Whole bench statistics at every corner.
+     - The benches simulate ``build/layout/ludvane_core.spice``, Magic's capacitance-only extraction
+       with the fingers of each leg merged (370 devices for 4,556 fingers) by ``layout/merge_fingers.py``.
+       Couplings under 0.5 fF between signal nets go to ground at both ends, because they made the
+       transient four times slower.
+     - Whole bench statistics (devices, accepted timepoints, CPU seconds) at every corner.
    * - D6
      - Replica-to-slice mismatch underestimated for a small R_s.
      - serious
-     - R_s is 4.3 x 3.9 um (16.8 um2).
-     - Mismatch rows, 10 samples at each corner (worst 53.4 ohm, fast_cold pull-down). The 200-sample
-       run is not recorded yet.
+     - R_s is 4 x 6 um (24 um2).
+     - Mismatch rows, 10 samples at each corner; ``make resistance-mismatch`` records 200 fixed-seed
+       samples at typical and fast_cold (``records/resistance_mismatch.txt``).
    * - D7
      - Open, shorted or wrong zq gives a saturated code and no error.
      - serious
@@ -71,20 +75,24 @@ First review
      - Apply glitch while data runs.
      - minor
      - All 12 applied bits leave one register on one edge; each code line has a two-stage driver sized
-       to its own load.
+       to its own load. ``make apply-skew`` measures the lines at a change from code 31 to 32 in both
+       halves (``records/apply_skew.txt``).
      - ``make apply-midstream`` (recorded at typical: the far-end eye over the 127 bits that span the
        apply edge, from code 32 to 16, is 581 mV and 0.93 UI against 566 mV and 0.93 UI without it).
-       The applied-code skew itself is not measured.
+       The record was made on the first cut and not repeated.
    * - D9
      - Shared wiring resistance invisible to C-only extraction.
      - minor
-     - ``ludvane_core`` carries 0.08 ohm on the pad bus and 0.05 ohm on each rail as estimated wiring.
-     - The layout document will state the drawn value; the core is not drawn yet.
+     - The pad bus and both rails are TopMetal2, 14.7 um wide, with the pin at the centre of the row.
+     - The datasheet states the drawn value from its squares: 0.010 ohm shared by the twelve slices and
+       0.041 ohm from the pin to the farthest slice.
    * - D10
      - Quantization understated.
      - minor
-     - The budget takes the codes the benches print; the replica-only half-LSB leg is not added.
-     - Resistance bench codes.
+     - A half unit (two units in series) on with the base leg of every slice and of the pull-up copy,
+       and absent from the zq pull-up and the replica pull-down, so each search stops half an LSB below
+       the conductance that the slices get (finding C7).
+     - Resistance bench codes and rows.
    * - D11
      - The divider's enable switch raises vref.
      - minor
@@ -123,3 +131,85 @@ Second review
      - Start on a synchronised rising edge of ``cal_req``; ``cal_done`` and ``cal_err`` clear at Start
        and hold until the next Start; a request during a search is ignored.
      - Logic test with two calibrations in a row.
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist and run again at typical and slow_cold with more nodes saved,
+and its return loss, levels, pad I-V and eye were measured apart from the project's measurement code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The eye width followed the threshold with the phase, so slow_hot read 0.81 UI where a fixed 0 V
+       slicer sees 0.632 UI.
+     - serious
+     - ``measure.eye`` takes the width over which every high trace stays above 0 V and every low trace
+       below it, and samples at the middle of that span. The floating width is printed apart.
+     - ``tests/test_eye.py``: eyes whose two widths differ, with the rise and fall delays in both orders
+       and with DC offsets; rows ``eye_width`` and ``eye_width_typical`` at every corner.
+   * - C2
+     - R_s carried 42% of the slice, so de-emphasis at 6 dB read 5.12 dB at slow_cold and the settled
+       state's impedance was 61 to 69 ohm.
+     - serious
+     - NMOS unit of two 0.15/0.13 um fingers in series, PMOS unit 0.4/0.2 um, R_s 406 ohm (4 x 6 um).
+     - Levels rows at every corner and crossing (``make crossings``); the one-slice sweep at every corner
+       and crossing (``records/slice_sweep.txt``, ``records/crossing_slice_sweep.txt``).
+   * - C3
+     - Data path, mux and taper switched in 55 to 74 ps at slow_cold, with 38 ps of pattern-dependent
+       timing on the leg gates.
+     - serious
+     - Two inverter chains for the complement, one input inverter, a five-stage taper at fan-out 2,
+       fingered devices and sized small legs (``ludvane_datapath``, ``ludvane_predriver``).
+     - The drive bench (data path and one pre-driver with its slice under PRBS7): rows ``drive_edge``,
+       ``drive_edge_hot`` and ``drive_jitter`` at every corner; ``make crossings`` runs it at the
+       crossings.
+   * - C4
+     - Each pad's falling edge led its rising one; common-mode ripple 98 mV p-p at typical and 126 mV at
+       slow_cold.
+     - serious
+     - The last taper stage's rise is skewed against its fall by 3.5%, which moves both legs of a slice
+       together and lines padp's rising edge up with padn's falling one.
+     - The whole bench prints the pads' common-mode ripple and their 20 to 80% rise and fall, as rows
+       ``whole_cm_ripple``, ``whole_pad_rise`` and ``whole_pad_fall``; the drive bench prints its
+       one-slice ripple.
+   * - C5
+     - No decoupling, and an ideal supply in every bench; 0.55 to 0.8 A/ns for 10 to 20 ps.
+     - serious
+     - ``ludvane_decap``: 27 pF of MIM direct and 54 pF behind 3.5 ohm of rppd, sized from the 2.6 pC
+       that the whole circuit draws in one UI above its average. The whole bench feeds the circuit
+       through two supply and two ground pins of 1 nH and 0.1 ohm each.
+     - The whole bench prints the on-die supply's peak-to-peak droop, row ``whole_supply_droop``; every
+       eye figure is taken with that supply.
+   * - C6
+     - vref, mid, the divider and the comparator's tail floated when idle, and the hold latch sat
+       metastable.
+     - moderate
+     - Ties to vss from each block's own enable, and a reset on the hold latch.
+     - The whole bench prints vref and mid after Apply, rows ``whole_vref_idle`` and
+       ``whole_mid_idle``.
+   * - C7
+     - Each search ended on the weak side, so every trimmed value lay 0 to 1 LSB above 50 ohm.
+     - moderate
+     - The half unit of D10.
+     - Resistance rows at every corner and sample; ``records/resistance_mismatch.txt``.
+   * - C8
+     - The levels bench spent minutes in gmin stepping at fast_cold.
+     - minor
+     - The idle ties did not change it, and no single floating node was found. Each change of data flips
+       every pre-driver and costs a round of gmin stepping, so the states now run one data bit at a
+       time. fast_cold still takes about twice as long as slow_cold.
+     - The levels bench's time at each corner in the sign-off run.
+   * - C9
+     - Comments claimed 45 to 60 ps edges and a taper of 4 that the simulation did not show.
+     - minor
+     - Every size comment in the data path, pre-driver, replica drive, comparator and divider now gives
+       what the drive and comparator benches show.
+     - Read against the drive and comparator benches at slow_cold.

@@ -4,19 +4,24 @@ Design failures
 Each entry is a failure met while designing, with its cause and the fix taken.
 
 NMOS trim range out of reach at R_s of 300 to 400 ohm
-   A long-channel NMOS unit (0.15 x 0.5 um) needs 3.2 times more conductance at slow_hot than at
+   A long-channel NMOS unit (0.15 x 0.47 um) needs 3.2 times more conductance at slow_hot than at
    fast_cold at the slice's operating point, against 4.0 available and about 3.4 with guards. With R_s
-   at 300 ohm or more, the range that R_s's own spread adds put slow_hot beyond code 63. The cause is
-   the weak narrow NMOS finger that a 10 kohm unit needs, whose mobility falls with temperature.
-   R_s went down to 252 ohm (4.3 x 3.9 um, still 16.8 um2), and the one-slice sweep now lands
-   fast_cold near code 3 and slow_hot near code 52 for the pull-down.
+   at 300 ohm or more, the range that R_s's own spread adds put slow_hot beyond code 63. The first cut
+   took R_s down to 252 ohm, which cost de-emphasis linearity (see below). The NMOS unit is now two
+   0.15/0.13 um fingers in series. Short fingers spread 3.1 times over the corners and crossings, which
+   leaves room for R_s of 406 ohm (4 x 6 um). The one-slice sweep lands fast_cold at code 2.6 and
+   slow_hot at code 54.5 (pull-up) and 53.6 (pull-down), inside the guards of 2 and 57 (``make
+   slice-sweep``, ``records/slice_sweep.txt``).
 
 Pre-driver leg edges at 60 to 100 ps
    The first taper drove 14 leg gates (about 70 um of gate) from a 12 um inverter, behind a
-   transmission-gate mux. The gate load of the legs is larger than estimated and the data line's own
-   edge was 130 ps. A NAND-NAND mux, a fan-out-4 taper, fingered devices and 0.16/0.2 um (NAND2) and
-   0.4/0.1 um (NOR2) per leg unit brought the edges to 40 to 60 ps at typical, still above the 40 ps
-   that the plan budgets for the NOR2's rising edge.
+   transmission-gate mux. A NAND-NAND mux, a fan-out-4 taper and 0.16/0.2 um (NAND2) and 0.4/0.1 um
+   (NOR2) per leg unit brought the edges to 40 to 60 ps at typical, but the data path and taper still
+   switched in 55 to 82 ps at slow_cold. The taper is now five inverters at fan-out about 2, every device
+   of 0.5 um or more has at least two fingers (single fingers self-load too much for 40 ps), the small
+   legs are sized for 1.65 units more than they carry, and the data path's transmission-gate
+   complement became two inverter chains of matched delay. Every data node now switches in 38.4 ps or
+   less at slow_cold (drive bench).
 
 Search decisions never set in ngspice's control language
    ``let decision = out_level > supply/2`` redirected the output to a file named ``supply/2`` instead of
@@ -26,15 +31,17 @@ Search decisions never set in ngspice's control language
 Forced-pad and level points took minutes each
    Every fresh operating point of the whole top level needed dynamic gmin stepping, up to 26 s at
    slow_hot. The benches now step a state source through a DC sweep, which starts each point from the
-   last solution, and use KLU.
+   last solution, and use KLU. A point that changes the data still flips every pre-driver and falls back
+   to gmin stepping, so the states now run in an order that changes one data bit at a time, the forced
+   resistance at the trimmed and the reset codes shares one run, and a mismatch sample skips the reset
+   codes, whose figure only the plain run reports. The return-loss bench solves the transition state,
+   which every setting shares, once.
 
 De-emphasis compressed by the slice's FET
    At 9/3 the main and post slices of one pad drive current into each other, with up to VDD/2 across
-   each slice. With 58% of the slice in the FET, its resistance rises with that voltage, and the 6 dB
-   setting measures 5.37 dB at typical and 5.12 dB at slow_cold, where the NMOS has the least gate
-   overdrive (schematic, levels bench in the sign-off run). This meets the specification's 1 dB with only
-   0.1 dB to spare. It is the cost of the short R_s above. Not fixed yet: the next lever is a stack of
-   short NMOS fingers, whose spread over corners (2.6 against 3.1) would let R_s grow back toward 300 ohm.
+   each slice. With 58% of the slice in the FET at R_s of 252 ohm, its resistance rose with that
+   voltage, and the 6 dB setting measured 5.12 dB at slow_cold, 0.1 dB inside the specification's 1 dB.
+   R_s of 406 ohm (above) puts two thirds of the slice in the resistor.
 
 34-bit output vector through d_cosim
    The Icarus shim carries each port as one 32-bit word, so a 34-bit output vector gave wrong bits. The
@@ -50,3 +57,54 @@ Core supply left floating in the whole circuit
 Whole-circuit run limited to 2 ps steps
    ``tran 2p 306n`` also caps the step at 2 ps, which made the calibration phase cost as much as the data.
    The run now gives a 100 ps maximum step and lets the error control refine the edges.
+
+Extracted core four times slower in the whole circuit
+   Magic's extraction of the core holds about 1,400 coupling capacitors under 0.5 fF between signal
+   nets, and some are zero. With them the whole-circuit transient took four times as long as with the
+   schematic. The merge script now puts each such coupling whole onto both of its nets to vss, which
+   keeps every net's total, and drops zero values. The transient then costs about 15% more than the
+   schematic's.
+
+Floating resistor bodies in the extraction
+   Magic gives each rppd body a node that only capacitors reach, so the small-signal bench found no
+   operating point, failed gmin and source stepping, and still printed plausible but wrong values. The
+   merge script now puts half of each body capacitor on each end of its resistor and refuses any node
+   that only capacitors reach.
+
+Trim search lost its replica when the core became extracted
+   The resistance, levels and return-loss benches run the search on ``ludvane_replica`` alone. The core's
+   schematic used to bring that subcircuit in, and the flat extraction does not. The benches now list
+   ``ludvane_replica`` among their cells. The search runs on the replica's schematic, which LVS matches
+   to the drawn replica, and the capacitance-only extraction moves no DC figure.
+
+Operating point lost behind the package
+   With the decoupling and the package in the whole bench, gmin and source stepping both failed. The
+   damping resistor of the decoupling sat between vdd and the capacitors, so its rppd body was 1.2 V
+   above its substrate, past the model's vmax. The resistor now sits on the vss side of the capacitors,
+   and the operating point converges in one round of gmin stepping. A start from 0 V with a supply ramp
+   (uic) was tried first and failed: a rejected time step took ngspice back in time across an event of
+   the Icarus co-simulation, which the shim refuses.
+
+Calibration nodes left floating when idle
+   After Apply vref rose to 1.27 V, mid floated near 0.7 V, the comparator's tail floated and its hold
+   latch sat at q = qb = 0.647 V, because the disabled blocks held these nodes by leakage alone and the
+   latch had no reset. Each block now ties its own nodes to vss from its enable, and an NMOS resets q
+   while the comparator is disabled. The larger enable inverter that now drives the reset also cut the
+   strobe gate's kick on it from 0.28 V to 0.17 V.
+
+Drive bench loaded with the wrong mux inputs
+   The first drive bench stood the other eleven pre-drivers' mux inputs in with 2.4 um devices against
+   the real 0.5/0.6 um, and the n-side lines carried twelve of them, which made the lines 170 to 205 ps
+   at slow_cold. The dummies now equal the real mux input, eleven to a line.
+
+Data path complement through a transmission gate
+   The first cut's true branch passed a transmission gate to match the complement's extra inverter. Near
+   VDD/2 at slow_cold the gate barely conducts, which gave 59 to 83 ps edges and 13 to 27 ps between the
+   branches. Two inverter chains of matched delay, behind one shared input inverter that keeps the
+   boundary buffer's load small, replaced it; the lines now differ by 3.2 ps or less at every corner.
+
+Pads' common mode set by the NAND2 to NOR2 ratio
+   Changing the strength of the pull-up NAND2 against the pull-down NOR2 moved the pads' crossing by only
+   0.25 ps per 1%. A 3.5% skew between the rise and fall of the pre-driver's last taper stage (d) moves
+   both legs together, and brings the common-mode ripple of the drive bench to 25 to 35 mV.
+

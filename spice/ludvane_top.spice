@@ -55,6 +55,9 @@ Xsidep padp zq mid d_main_p d_post_p ps0 ps1 ps2 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cn
 Xsiden padn vss vss d_main_n d_post_n ps0 ps1 ps2 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5
 + vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vdd vss ludvane_side
 
+* supply decoupling
+Xdecap vdd vss ludvane_decap
+
 * calibration
 Xrd zq mid inp tp0 tp1 tp2 tp3 tp4 tp5 tnb0 tnb1 tnb2 tnb3 tnb4 tnb5 enp ennb selm
 + ap0 ap1 ap2 ap3 ap4 ap5 anb0 anb1 anb2 anb3 anb4 anb5
