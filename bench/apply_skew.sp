@@ -2,12 +2,13 @@ Ludvane applied-code skew at a code change
 .options num_threads=1 method=gear reltol=1e-4
 
 * The logic launches all twelve applied bits from one register on one edge at 2 ns, from code 31 to
-* code 32 in both halves, so every bit changes. Each bit reaches the analog through the kit cell that
+* code 32 in both halves, so every bit changes, and back from 32 to 31 at 4 ns, so every line is
+* timed rising and falling. Each bit reaches the analog through the kit cell that
 * ludvane_top uses, and its line runs to the code input of all 24 pre-drivers.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vlow low 0 pwl(0 {vdd} 2n {vdd} 2.03n 0)
-Vhigh high 0 pwl(0 0 2n 0 2.03n {vdd})
+Vlow low 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 4n 0 4.03n {vdd})
+Vhigh high 0 pwl(0 0 2n 0 2.03n {vdd} 4n {vdd} 4.03n 0)
 
 * logic boundary, as in ludvane_top
 Xbap0 ap0 low vdd vss sg13g2_buf_4
@@ -84,24 +85,45 @@ Xpd23 vss vss vss cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5
 .control
 set num_threads=1
 save v(cp0) v(cp1) v(cp2) v(cp3) v(cp4) v(cp5) v(cnb0) v(cnb1) v(cnb2) v(cnb3) v(cnb4) v(cnb5)
-tran 2p 4n 0 10p
+tran 2p 6n 0 10p
 let half = @vdd[dc]/2
-meas tran t_cp0 when v(cp0)=half cross=1
-meas tran t_cp1 when v(cp1)=half cross=1
-meas tran t_cp2 when v(cp2)=half cross=1
-meas tran t_cp3 when v(cp3)=half cross=1
-meas tran t_cp4 when v(cp4)=half cross=1
-meas tran t_cp5 when v(cp5)=half cross=1
-meas tran t_cnb0 when v(cnb0)=half cross=1
-meas tran t_cnb1 when v(cnb1)=half cross=1
-meas tran t_cnb2 when v(cnb2)=half cross=1
-meas tran t_cnb3 when v(cnb3)=half cross=1
-meas tran t_cnb4 when v(cnb4)=half cross=1
-meas tran t_cnb5 when v(cnb5)=half cross=1
-let first = min(min(min(t_cp0, t_cp1), min(t_cp2, t_cp3)), min(min(t_cp4, t_cp5), min(min(t_cnb0, t_cnb1), min(min(t_cnb2, t_cnb3), min(t_cnb4, t_cnb5)))))
-let last = max(max(max(t_cp0, t_cp1), max(t_cp2, t_cp3)), max(max(t_cp4, t_cp5), max(max(t_cnb0, t_cnb1), max(max(t_cnb2, t_cnb3), max(t_cnb4, t_cnb5)))))
-let skew_ps = 1e12*(last - first)
-let delay_ps = 1e12*(last - 2.015n)
-print skew_ps delay_ps
+* code 31 to 32
+meas tran up_cp0 when v(cp0)=half cross=1
+meas tran up_cp1 when v(cp1)=half cross=1
+meas tran up_cp2 when v(cp2)=half cross=1
+meas tran up_cp3 when v(cp3)=half cross=1
+meas tran up_cp4 when v(cp4)=half cross=1
+meas tran up_cp5 when v(cp5)=half cross=1
+meas tran up_cnb0 when v(cnb0)=half cross=1
+meas tran up_cnb1 when v(cnb1)=half cross=1
+meas tran up_cnb2 when v(cnb2)=half cross=1
+meas tran up_cnb3 when v(cnb3)=half cross=1
+meas tran up_cnb4 when v(cnb4)=half cross=1
+meas tran up_cnb5 when v(cnb5)=half cross=1
+* code 32 to 31
+meas tran down_cp0 when v(cp0)=half cross=2
+meas tran down_cp1 when v(cp1)=half cross=2
+meas tran down_cp2 when v(cp2)=half cross=2
+meas tran down_cp3 when v(cp3)=half cross=2
+meas tran down_cp4 when v(cp4)=half cross=2
+meas tran down_cp5 when v(cp5)=half cross=2
+meas tran down_cnb0 when v(cnb0)=half cross=2
+meas tran down_cnb1 when v(cnb1)=half cross=2
+meas tran down_cnb2 when v(cnb2)=half cross=2
+meas tran down_cnb3 when v(cnb3)=half cross=2
+meas tran down_cnb4 when v(cnb4)=half cross=2
+meas tran down_cnb5 when v(cnb5)=half cross=2
+let up_p_ps = 1e12*(max(max(max(max(max(up_cp0, up_cp1), up_cp2), up_cp3), up_cp4), up_cp5) - min(min(min(min(min(up_cp0, up_cp1), up_cp2), up_cp3), up_cp4), up_cp5))
+let up_n_ps = 1e12*(max(max(max(max(max(up_cnb0, up_cnb1), up_cnb2), up_cnb3), up_cnb4), up_cnb5) - min(min(min(min(min(up_cnb0, up_cnb1), up_cnb2), up_cnb3), up_cnb4), up_cnb5))
+let up_all_ps = 1e12*(max(max(max(max(max(max(max(max(max(max(max(up_cp0, up_cp1), up_cp2), up_cp3), up_cp4), up_cp5), up_cnb0), up_cnb1), up_cnb2), up_cnb3), up_cnb4), up_cnb5) - min(min(min(min(min(min(min(min(min(min(min(up_cp0, up_cp1), up_cp2), up_cp3), up_cp4), up_cp5), up_cnb0), up_cnb1), up_cnb2), up_cnb3), up_cnb4), up_cnb5))
+let down_p_ps = 1e12*(max(max(max(max(max(down_cp0, down_cp1), down_cp2), down_cp3), down_cp4), down_cp5) - min(min(min(min(min(down_cp0, down_cp1), down_cp2), down_cp3), down_cp4), down_cp5))
+let down_n_ps = 1e12*(max(max(max(max(max(down_cnb0, down_cnb1), down_cnb2), down_cnb3), down_cnb4), down_cnb5) - min(min(min(min(min(down_cnb0, down_cnb1), down_cnb2), down_cnb3), down_cnb4), down_cnb5))
+let down_all_ps = 1e12*(max(max(max(max(max(max(max(max(max(max(max(down_cp0, down_cp1), down_cp2), down_cp3), down_cp4), down_cp5), down_cnb0), down_cnb1), down_cnb2), down_cnb3), down_cnb4), down_cnb5) - min(min(min(min(min(min(min(min(min(min(min(down_cp0, down_cp1), down_cp2), down_cp3), down_cp4), down_cp5), down_cnb0), down_cnb1), down_cnb2), down_cnb3), down_cnb4), down_cnb5))
+print up_p_ps up_n_ps up_all_ps down_p_ps down_n_ps down_all_ps
+* the worst of both changes: within the pull-up lines, within the pull-down lines, and all twelve
+let skew_p_ps = max(up_p_ps, down_p_ps)
+let skew_n_ps = max(up_n_ps, down_n_ps)
+let skew_ps = max(up_all_ps, down_all_ps)
+print skew_p_ps skew_n_ps skew_ps
 .endc
 .end

@@ -50,8 +50,11 @@ set num_threads=1
 save v(cal_clk) v(cmp_out) v(vref) v(vdd) i(vsupply_cmp) i(vsupply_ref)
 
 * read the reference before the first strobe
+* The reference and the search steps take a 100 ps print step, so the step control alone sets the
+* time points; at typical the search decides as with 10 ps, in 28 s in place of 70 s. The current
+* readings keep 10 ps.
 echo "reading the reference"
-tran 10p 4.9n
+tran 100p 4.9n
 let last = length(time) - 1
 let vdd_half = v(vdd)[0]/2
 let vref_dc = v(vref)[last]
@@ -79,7 +82,7 @@ while step le 11
   set diff = "$&diff"
   set step = "$&step"
   alter vzq dc = vin
-  tran 10p 20n
+  tran 100p 20n
   let decision = v(cmp_out)[length(time) - 1]
   if decision gt $vdd_half
     set hi = "$diff"

@@ -1,5 +1,7 @@
 Ludvane data path and pre-driver edges under PRBS7
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 rshunt=1e12
+* rshunt puts 1 Tohm from every node to ground. Without it the operating point found a singular matrix
+* at the mux dummies and failed at slow_cold after a small change of the taper.
 
 .include bench/lib/ludvane_prbs7.spice
 
@@ -28,6 +30,42 @@ Xpdn d_main_n d_post_n 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0
 * their slices, each into one twelfth of the line and of the pad load
 Xslicep padp gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 vdd 0 ludvane_slice
 Xslicen padn hp0 hp1 hp2 hp3 hp4 hp5 hp6 hn0 hn1 hn2 hn3 hn4 hn5 hn6 vdd 0 ludvane_slice
+
+* wire loads of the drawn core
+* The slice's schematic has no wiring, so each leg's gate net and the drain node take the capacitance
+* that the core's extraction gives them (make core-netlist), all to ground. The NMOS gate nets carry about
+* twice the PMOS gate nets' wiring.
+Cwgp0 gp0 0 7.8f
+Cwgn0 gn0 0 11.69f
+Cwgp1 gp1 0 1.83f
+Cwgn1 gn1 0 3.01f
+Cwgp2 gp2 0 1.64f
+Cwgn2 gn2 0 1.51f
+Cwgp3 gp3 0 1.81f
+Cwgn3 gn3 0 2.88f
+Cwgp4 gp4 0 2.65f
+Cwgn4 gn4 0 4.69f
+Cwgp5 gp5 0 5.16f
+Cwgn5 gn5 0 9.71f
+Cwgp6 gp6 0 9.92f
+Cwgn6 gn6 0 18.51f
+Cwhp0 hp0 0 7.8f
+Cwhn0 hn0 0 11.69f
+Cwhp1 hp1 0 1.83f
+Cwhn1 hn1 0 3.01f
+Cwhp2 hp2 0 1.64f
+Cwhn2 hn2 0 1.51f
+Cwhp3 hp3 0 1.81f
+Cwhn3 hn3 0 2.88f
+Cwhp4 hp4 0 2.65f
+Cwhn4 hn4 0 4.69f
+Cwhp5 hp5 0 5.16f
+Cwhn5 hn5 0 9.71f
+Cwhp6 hp6 0 9.92f
+Cwhn6 hn6 0 18.51f
+Cwdrvp xslicep.drv 0 66f
+Cwdrvn xslicen.drv 0 66f
+
 Vmid line_mid 0 {vdd/2}
 Rlinep padp line_mid 600
 Rlinen padn line_mid 600

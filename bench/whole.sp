@@ -1,5 +1,9 @@
 Ludvane whole circuit: calibration, then one PRBS7 period through the line at 6 dB
-.options num_threads=1 method=gear klu
+.options num_threads=1 method=gear klu rshunt=1e12
+* rshunt puts 1 Tohm from every node to ground (1.2 pA at VDD). Without it the operating point is
+* near-singular at the internal nodes of off series stacks, and the first 100 ps failed with a
+* timestep too small at a pad's ESD diode. ngspice holds trtol at 1 for the XSPICE logic; trtol=7
+* halved the timepoints but moved the far-end crossings by 12 to 30 ps, so it is left at 1.
 
 .include bench/lib/ludvane_logic.spice
 .include bench/lib/ludvane_prbs7.spice
@@ -100,28 +104,45 @@ rusage accept traniter trantime
 let supply = @vdd[dc]
 let half = supply/2
 let die = v(vdd) - v(vss)
+* Logic levels and node voltages are read against the die's ground, as vectors, because meas takes no
+* node pair.
+let req_die = v(cal_req) - v(vss)
+let done_die = v(cal_done) - v(vss)
+let err_die = v(cal_err) - v(vss)
 
 * calibration cycles, counted in 10 ns clock periods from cal_req
-meas tran t_request when v(cal_req,vss)=half rise=1
-meas tran t_done when v(cal_done,vss)=half rise=1 td=2n
+meas tran t_request when req_die=half rise=1
+meas tran t_done when done_die=half rise=1 td=2n
 let cal_cycles = ceil((t_done - t_request)/10n)
-meas tran cal_err_level find v(cal_err,vss) at=275n
+meas tran cal_err_level find err_die at=275n
 let cal_err = cal_err_level gt half
 print cal_cycles cal_err
 
 * applied codes at the end of the PRBS period
-meas tran level_p0 find v(applied_p0,vss) at=275n
-meas tran level_p1 find v(applied_p1,vss) at=275n
-meas tran level_p2 find v(applied_p2,vss) at=275n
-meas tran level_p3 find v(applied_p3,vss) at=275n
-meas tran level_p4 find v(applied_p4,vss) at=275n
-meas tran level_p5 find v(applied_p5,vss) at=275n
-meas tran level_n0 find v(applied_n0,vss) at=275n
-meas tran level_n1 find v(applied_n1,vss) at=275n
-meas tran level_n2 find v(applied_n2,vss) at=275n
-meas tran level_n3 find v(applied_n3,vss) at=275n
-meas tran level_n4 find v(applied_n4,vss) at=275n
-meas tran level_n5 find v(applied_n5,vss) at=275n
+let applied_p0_die = v(applied_p0) - v(vss)
+meas tran level_p0 find applied_p0_die at=275n
+let applied_p1_die = v(applied_p1) - v(vss)
+meas tran level_p1 find applied_p1_die at=275n
+let applied_p2_die = v(applied_p2) - v(vss)
+meas tran level_p2 find applied_p2_die at=275n
+let applied_p3_die = v(applied_p3) - v(vss)
+meas tran level_p3 find applied_p3_die at=275n
+let applied_p4_die = v(applied_p4) - v(vss)
+meas tran level_p4 find applied_p4_die at=275n
+let applied_p5_die = v(applied_p5) - v(vss)
+meas tran level_p5 find applied_p5_die at=275n
+let applied_n0_die = v(applied_n0) - v(vss)
+meas tran level_n0 find applied_n0_die at=275n
+let applied_n1_die = v(applied_n1) - v(vss)
+meas tran level_n1 find applied_n1_die at=275n
+let applied_n2_die = v(applied_n2) - v(vss)
+meas tran level_n2 find applied_n2_die at=275n
+let applied_n3_die = v(applied_n3) - v(vss)
+meas tran level_n3 find applied_n3_die at=275n
+let applied_n4_die = v(applied_n4) - v(vss)
+meas tran level_n4 find applied_n4_die at=275n
+let applied_n5_die = v(applied_n5) - v(vss)
+meas tran level_n5 find applied_n5_die at=275n
 let code_p = 1*(level_p0 gt half) + 2*(level_p1 gt half) + 4*(level_p2 gt half) + 8*(level_p3 gt half) + 16*(level_p4 gt half) + 32*(level_p5 gt half)
 let code_n = 1*(level_n0 gt half) + 2*(level_n1 gt half) + 4*(level_n2 gt half) + 8*(level_n3 gt half) + 16*(level_n4 gt half) + 32*(level_n5 gt half)
 print code_p code_n
@@ -132,8 +153,10 @@ let power_mw = -1000*supply*supply_current
 print power_mw
 
 * idle calibration nodes after Apply, against the die's ground
-meas tran vref_idle find v(xtop.vref,vss) at=275n
-meas tran mid_idle find v(xtop.mid,vss) at=275n
+let vref_die = v(xtop.vref) - v(vss)
+let mid_die = v(xtop.mid) - v(vss)
+meas tran vref_idle find vref_die at=275n
+meas tran mid_idle find mid_die at=275n
 let vref_idle_mv = 1000*vref_idle
 let mid_idle_mv = 1000*mid_idle
 print vref_idle_mv mid_idle_mv
@@ -144,10 +167,14 @@ meas tran pullup_p_current find i(vsensep) at=281.5n
 meas tran pulldown_n_current find i(vsensen) at=281.5n
 meas tran pulldown_p_current find i(vsensep) at=285.5n
 meas tran pullup_n_current find i(vsensen) at=285.5n
-meas tran up_p_drop find v(vdd,padp) at=281.5n
-meas tran down_n_drop find v(padn,vss) at=281.5n
-meas tran down_p_drop find v(padp,vss) at=285.5n
-meas tran up_n_drop find v(vdd,padn) at=285.5n
+let up_p = v(vdd) - v(padp)
+let down_n = v(padn) - v(vss)
+let down_p = v(padp) - v(vss)
+let up_n = v(vdd) - v(padn)
+meas tran up_p_drop find up_p at=281.5n
+meas tran down_n_drop find down_n at=281.5n
+meas tran down_p_drop find down_p at=285.5n
+meas tran up_n_drop find up_n at=285.5n
 let trimmed_pullup_ohm = up_p_drop/pullup_p_current
 print trimmed_pullup_ohm
 let trimmed_pullup_ohm = up_n_drop/pullup_n_current

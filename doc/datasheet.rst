@@ -2,15 +2,24 @@ Ludvane datasheet
 =================
 
 Ludvane drives a 100 ohm differential line at 4 Gb/s from a 1.2 V supply on IHP SG13G2. Each pad is
-twelve 600 ohm slices in parallel. A slice is an rppd series resistor of about 252 ohm with a PMOS
-pull-up and an NMOS pull-down behind it, each a base leg of 21 unit fingers and six binary legs of 1 to
-32 units, so the conductance spans 21 to 84 units. A 2-bit setting moves slices 9 to 11 from the main
-tap to the inverted post-cursor tap. The pull-up and pull-down codes come from a successive-approximation
-search against a replica slice and a 600 ohm resistor on zq.
+twelve 600 ohm slices in parallel. A slice is an rppd series resistor R_s of 406 ohm (4 x 6 um) with a
+PMOS pull-up and an NMOS pull-down behind it. Each side is a base leg of 21 units, a half unit that is
+on with the base leg, and six binary legs of 1 to 32 units, so a code of 0 to 63 spans 21.5 to 84.5
+units. A 2-bit setting moves slices 9 to 11 from the main tap to the inverted post-cursor tap. The
+pull-up and pull-down codes come from a successive-approximation search against a replica slice and a
+600 ohm resistor on zq.
 
-Every figure below comes from the schematic netlists of the listed runs, with estimated wire loads, at
-the corners of the specification. None comes from an extracted layout, because the core is not drawn
-yet, and none from the Verilog-A model, which is not written yet.
+R_s is two thirds of the slice, so the FET's voltage dependence moves de-emphasis by 0.35 dB or less
+over the corners and crossings. With the NMOS unit as two short fingers in series, the trim range still
+holds a resistor this large: the one-slice sweep lands fast_cold at code 2.6 and slow_hot at code 54.5
+(pull-up) and 53.6 (pull-down), inside the guards of 2 and 57 (``make slice-sweep`` and
+``make crossings``, ``records/slice_sweep.txt`` and ``records/crossing_slice_sweep.txt``).
+
+Every figure below names the run that made it. ``ludvane_core`` (the twelve slices of one pad and the
+replica) is drawn in Magic, and every bench that holds it simulates its extraction with the fingers of
+each leg merged. The other blocks (pre-drivers, data path, replica drive, comparator, divider,
+decoupling) are simulated from their schematics with estimated wire loads. No figure comes from the
+Verilog-A model, which is not written yet.
 
 Operating conditions
 --------------------
@@ -47,8 +56,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures are from one ``signoff run signoff/ludvane.toml`` of this revision on the schematic
-netlists; the bench named in each row made them.
+All figures in this table are from one ``signoff run signoff/ludvane.toml`` of this revision, with the
+extracted core. The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail
+(two pins of 1 nH and 0.1 ohm each, assumed values, not a vendor's model), so every eye figure includes
+the on-die supply's droop.
 
 .. list-table::
    :header-rows: 1
@@ -61,75 +72,82 @@ netlists; the bench named in each row made them.
      - Limit
      - Bench
    * - Pull-up after trim (ohm)
-     - 50.62
-     - 50.22
-     - 50.80
-     - 50.56
+     - 49.76
+     - 49.92
+     - 49.94
+     - 49.64
      - 45 to 55
      - resistance
    * - Pull-down after trim (ohm)
-     - 51.26
-     - 50.41
-     - 51.47
-     - 51.57
+     - 49.89
+     - 49.93
+     - 49.91
+     - 49.55
      - 45 to 55
      - resistance
    * - Pull-up, 10 mismatch samples (ohm)
-     - 49.65 to 50.88
-     - 49.61 to 50.94
-     - 50.02 to 51.02
-     - 50.45 to 52.42
+     - 49.77 to 50.35
+     - 49.61 to 50.60
+     - 49.51 to 50.59
+     - 49.59 to 50.70
      - 45 to 55
      - resistance
    * - Pull-down, 10 mismatch samples (ohm)
-     - 50.32 to 51.37
-     - 49.95 to 51.39
-     - 49.82 to 51.57
-     - 51.53 to 53.37
+     - 49.37 to 50.56
+     - 49.77 to 50.43
+     - 49.68 to 50.33
+     - 49.52 to 50.64
      - 45 to 55
      - resistance
-   * - Error at the reset code 32 (%)
-     - -19.6
-     - +24.9
-     - -8.5
-     - -37.5
-     - reported
-     - resistance
-   * - vref - VDD/2 during the search (mV)
-     - -0.08
-     - -0.06
-     - -0.16
-     - +0.10
+   * - Codes found by the bench search, PMOS / NMOS
+     - 20 / 16
+     - 55 / 54
+     - 36 / 38
+     - 3 / 3
      -
      - resistance
-   * - Differential return loss to 2 GHz, worst state (dB)
-     - 14.00
-     - 14.33
-     - 12.84
-     - 14.11
+   * - Error at the reset code 32 (%)
+     - -11.4
+     - +13.0
+     - +3.8
+     - -23.6
+     - reported
+     - resistance
+   * - Differential return loss to 2 GHz, worst setting (dB)
+     - 16.02
+     - 16.79
+     - 16.31
+     - 15.44
      - at least 10
      - return_loss
    * - Main-only swing at 1.08 V (mVppd)
-     - 1151
-     - 1141
-     - 1161
-     - 1152
+     - 1112
+     - 1104
+     - 1110
+     - 1121
      - at least 800
      - levels
-   * - Main-only swing at the corner's supply (mVppd)
-     - 1271
-     - 1141
-     - 1161
-     - 1400
-     -
-     - levels
    * - De-emphasis at 6 dB, less nominal (dB)
-     - -0.65
-     - -0.55
-     - -0.90
-     - -0.68
+     - -0.20
+     - -0.11
+     - -0.19
+     - -0.26
      - within 1
      - levels
+   * - Worst data-node edge, 20 to 80% (ps)
+     - 30.9
+     - 44.5
+     - 39.6
+     - 22.0
+     - 40 (60 at slow_hot)
+     - drive
+   * - Data-dependent jitter, one edge direction (ps)
+     - 0.93
+     - 2.09
+     - 1.56
+     - 0.24
+     - at most 5
+     - drive
    * - Calibration cycles
      - 21
      - 21
@@ -138,65 +156,128 @@ netlists; the bench named in each row made them.
      - at most 32
      - whole
    * - Codes applied by the logic, PMOS / NMOS
-     - 16 / 16
-     - 39 / 51
-     - 27 / 25
-     - 3 / 2
+     - 20 / 16
+     - 55 / 54
+     - 36 / 38
+     - 3 / 3
      -
      - whole
+   * - Read back at the applied codes, pull-up / pull-down (ohm)
+     - 49.78 / 49.91
+     - 49.93 / 49.94
+     - 49.96 / 49.94
+     - 49.66 / 49.57
+     - 45 to 55
+     - whole
    * - Eye height at the far end, 6 dB (mV)
-     - 566
-     - 381
-     - 460
-     - 622
+     - 496
+     - 398
+     - 380
+     - 569
      - at least 150
      - whole
-   * - Eye width (UI)
-     - 0.93
-     - 0.81
-     - 0.86
-     - 0.93
+   * - Eye width at a 0 V threshold (UI)
+     - 0.778
+     - 0.659
+     - 0.622
+     - 0.840
      - at least 0.6, stretch 0.7
      - whole
+   * - Pads' common-mode ripple (mV p-p)
+     - 53
+     - 48
+     - 58
+     - 51
+     - at most 50
+     - whole
+   * - Pad rise / fall, 20 to 80% (ps)
+     - 36.8 / 42.6
+     - 39.4 / 42.5
+     - 40.3 / 47.3
+     - 39.6 / 38.6
+     - at most 60
+     - whole
+   * - On-die supply droop (mV p-p)
+     - 88
+     - 84
+     - 71
+     - 106
+     - at most 120
+     - whole
+   * - vref / mid after Apply (mV)
+     - 3.5 / 4.7
+     - 7.7 / 5.3
+     - 5.7 / 5.0
+     - 0.7 / 3.4
+     - at most 50
+     - whole
    * - Supply power, calibration idle (mW)
-     - 20.4
-     - 18.6
-     - 16.9
-     - 23.5
+     - 29.69
+     - 27.69
+     - 25.44
+     - 34.61
      - at most 26 at typical
      - whole
 
-The return loss is worst in the settled state at 6 dB, where main and post slices of one pad drive
-against each other. The comparator's offset sigma is 1.42 mV over 20 typical samples (comparator bench
-in the sign-off run). Outside the sign-off run, ``signoff sim`` of the comparator bench on the schematic
-gave a decision in 1.52 ns at slow_cold for 1 mV, and about 1.1 mA for the divider and comparator
-together at typical while a calibration runs.
+The power row is not met: the specification's 26 mW is exceeded by 3.69 mW (14%) at typical. The pads'
+common-mode ripple is above its 50 mV bound at typical, slow_cold, fast_cold. Both stand in
+``signoff/pending``, and the design failures note gives their causes.
 
-Trim codes
-----------
+The comparator's offset sigma is 1.17 mV over 20 typical samples in the sign-off run, and 1.41 mV over
+200 fixed-seed samples (``make comparator-mismatch``, ``records/comparator_mismatch.txt``, mean 0.10 mV,
+worst 4.18 mV). The comparator bench gives a decision in 0.6 to 1.7 ns over the corners and crossings,
+and draws about 1.1 mA with the divider while a calibration runs.
 
-The codes that the bench search finds at each corner are below, with the resistance of one slice over
-the code in the plot. The pull-up keeps at least 20 codes above slow_hot, so the comparator's full
-offset cannot saturate it, and both halves keep about 3 codes above zero at fast_cold.
+Trim under mismatch
+-------------------
+
+``make resistance-mismatch`` runs the resistance bench over 200 fixed-seed mismatch samples at typical
+and fast_cold (``records/resistance_mismatch.txt``). Each sample gives eight values a half: both pads at
+the four de-emphasis settings.
+
+The record of this revision is not made yet.
+
+Pads and package
+----------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Resistance bench search, PMOS / NMOS
-     - One slice at 600 ohm (make slice-sweep), PMOS / NMOS
-   * - typical
-     - 16 / 16
-     - 16.5 / 17.2
-   * - slow_hot
-     - 39 / 51
-     - 39.2 / 51.6
-   * - slow_cold
-     - 26 / 24
-     - 26.9 / 25.6
-   * - fast_cold
-     - 3 / 2
-     - 3.3 / 2.9
+   * - Figure
+     - Value
+     - Run
+   * - Core capacitance at the pad at 2 GHz, every leg of one side on
+     - 112 to 155 fF (limit 500 fF)
+     - ``signoff run signoff/core.toml``, core_cap bench, extracted core
+   * - Pad bus resistance shared by the twelve slices
+     - 0.010 ohm
+     - drawn value from its squares (TopMetal2, 14.7 um wide), ``make core-layout``
+   * - Pad bus resistance from the pin to the farthest slice
+     - 0.041 ohm
+     - the same
+   * - Core area, one pad
+     - 135.5 x 58.6 um, 7935 um2
+     - ``signoff run signoff/core.toml``
+   * - Package, each rail
+     - 0.5 nH, 0.05 ohm
+     - assumed in the whole bench
+
+The extraction holds capacitance only, so the bus resistance is stated from the drawing.
+
+Decoupling
+----------
+
+``ludvane_decap`` holds 27 pF of MIM and 145 pF of NMOS in inversion directly across the supply, and 54
+pF of MIM with 546 pF of PMOS in inversion behind 1.5 ohm of rppd, which damps the resonance of the
+package with the on-die capacitance near 0.4 GHz. The MOS banks take about 55,000 um2, and the MIM can
+sit above them. The block is not drawn.
+
+Trim codes
+----------
+
+The pull-up keeps at least 8 codes below 63 at slow_hot and both halves keep about 3 codes above zero at
+fast_cold. Across the crossings (``make crossings``) the resistance bench trims to 49.8 to 53.3 ohm, the
+worst being the pull-down at ss devices with bcs rppd.
 
 .. image:: slice_sweep.png
 
@@ -205,21 +286,39 @@ Eye
 
 .. image:: eye_typical.png
 
+The plot is the whole bench at typical in the sign-off run, extracted core behind the package.
+
+Crossings and code changes
+--------------------------
+
+``make crossings`` ran the slice sweep, comparator, resistance, levels and drive benches at fast and hot
+at 1.08 V, ss devices with bcs rppd and MIM, and ff devices with wcs rppd and MIM
+(``records/crossing_*.txt``). Every block worked there, and every row that those benches print was met
+except the drive bench's 40 ps edge at ss devices with bcs rppd. That crossing runs at 125 C, and its
+44.5 ps lies within the 60 ps that the project holds at 125 C. The whole circuit at fast and hot at 1.08
+V (``make whole-crossing``, ``records/whole_crossing.txt``) calibrates in 21 cycles to codes 18 / 20
+without an error, and gives a 448 mV, 0.779 UI eye, 42 mV of common-mode ripple, 43.2 ps rise and 39.3
+ps fall at the pads, 81 mV of droop and 25.2 mW.
+
+``make apply-skew`` measures the twelve applied-code lines at a change from code 31 to 32 in both halves
+(``records/apply_skew.txt``). At slow_cold the pull-up lines change within 12.7 ps of one another, the
+pull-down lines within 55.4 ps, and all twelve within 82.7 ps, so a code change can disturb one
+or two bits of data.
+
 Calibration timing
 ------------------
 
 A calibration takes 21 cycles of the 100 MHz ``cal_clk`` from the rising edge of ``cal_req`` to the rising
 edge of ``cal_done``: two to synchronise the request, then Start, two Settle cycles, six PMOS compares, a
-check compare, Switch, six NMOS compares, a check compare and Apply. The replica, the divider (about 1 mA)
-and the comparator are powered only during the search.
+check compare, Switch, six NMOS compares, a check compare and Apply. The replica, the divider and the
+comparator are powered only during the search, and their nodes are tied to vss when idle.
 
 What is not covered yet
 -----------------------
 
-- The core is not drawn, so no figure is extracted and no DRC or LVS has run.
-- The Verilog-A model, the logic's own signoff bench and the OpenROAD flow of the logic do not exist.
-- No planted fault is built.
-- The crossings (fast and hot at 1.08 V, rppd at bcs against ss devices, rppd at wcs against ff devices)
-  were run once on the slice sweep, comparator, resistance and levels benches (``make crossings``,
-  ``records/``). Every block worked there and every figure those benches print met its limit. The
-  pre-driver and data path were not run there on a bench of their own, only inside the levels bench.
+- The Verilog-A model, the logic's own sign-off bench and reset test, and the OpenROAD flow of the logic
+  do not exist.
+- Only the output core is drawn. The pre-drivers, data path, replica drive, comparator, divider and
+  decoupling are simulated from their schematics.
+- The whole bench took 1400 CPU seconds at its slowest corner (fast_cold) in a run that shared the
+  machine with recorded runs, above the 20 CPU minutes planned a corner.

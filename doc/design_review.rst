@@ -76,7 +76,10 @@ First review
      - minor
      - All 12 applied bits leave one register on one edge; each code line has a two-stage driver sized
        to its own load. ``make apply-skew`` measures the lines at a change from code 31 to 32 in both
-       halves (``records/apply_skew.txt``).
+       halves (``records/apply_skew.txt``). At slow_cold the pull-up lines change within 12.7 ps, the
+       pull-down lines within 55.4 ps and all twelve within 82.7 ps, against 15 ps in the plan. The
+       pull-down lines' drivers were sized before the NOR2's code PMOS grew for the core's wiring, and
+       were not resized. A code change can therefore disturb one or two bits of data.
      - ``make apply-midstream`` (recorded at typical: the far-end eye over the 127 bits that span the
        apply edge, from code 32 to 16, is 581 mV and 0.93 UI against 566 mV and 0.93 UI without it).
        The record was made on the first cut and not repeated.
@@ -176,16 +179,21 @@ and its return loss, levels, pad I-V and eye were measured apart from the projec
        slow_cold.
      - serious
      - The last taper stage's rise is skewed against its fall by 3.5%, which moves both legs of a slice
-       together and lines padp's rising edge up with padn's falling one.
+       together and lines padp's rising edge up with padn's falling one. On the extracted core the NMOS
+       gate nets carry twice the PMOS gate nets' wiring, and the pads again fell 16 ps behind their
+       rise (124 mV p-p). The drive bench now carries the core's extracted wire loads, and the NOR2
+       gates were resized for them.
      - The whole bench prints the pads' common-mode ripple and their 20 to 80% rise and fall, as rows
        ``whole_cm_ripple``, ``whole_pad_rise`` and ``whole_pad_fall``; the drive bench prints its
        one-slice ripple.
    * - C5
      - No decoupling, and an ideal supply in every bench; 0.55 to 0.8 A/ns for 10 to 20 ps.
      - serious
-     - ``ludvane_decap``: 27 pF of MIM direct and 54 pF behind 3.5 ohm of rppd, sized from the 2.6 pC
-       that the whole circuit draws in one UI above its average. The whole bench feeds the circuit
-       through two supply and two ground pins of 1 nH and 0.1 ohm each.
+     - ``ludvane_decap``: 27 pF of MIM and 145 pF of NMOS in inversion direct, and 54 pF of MIM with
+       546 pF of PMOS in inversion behind 1.5 ohm of rppd, which damps the package's resonance near
+       0.4 GHz. The first bank was sized from the 2.6 pC that the whole circuit draws in one UI above its
+       average, and rang at 186 mV p-p. The whole bench feeds the circuit through two supply and two
+       ground pins of 1 nH and 0.1 ohm each, assumed values that the deck states.
      - The whole bench prints the on-die supply's peak-to-peak droop, row ``whole_supply_droop``; every
        eye figure is taken with that supply.
    * - C6

@@ -108,3 +108,40 @@ Pads' common mode set by the NAND2 to NOR2 ratio
    0.25 ps per 1%. A 3.5% skew between the rise and fall of the pre-driver's last taper stage (d) moves
    both legs together, and brings the common-mode ripple of the drive bench to 25 to 35 mV.
 
+
+Whole circuit stopped in its first 100 ps
+   With the package, the decoupling and the extracted core, the whole bench stopped at 78 ps of the
+   sign-off run on a timestep too small at a pad's ESD diode, after an operating point that warned of a
+   singular matrix at internal nodes of off series stacks (the half unit's four series NMOS) and needed
+   gmin stepping. The same deck on another machine passed that point, so the start was marginal rather
+   than wrong. ``rshunt=1e12`` puts 1 Tohm from every node to ground, 1.2 pA at VDD; the operating point
+   still takes one round of gmin stepping but warns of no singular matrix, and the start passes. Raising
+   ngspice's trtol for the XSPICE logic from 1 to 7 halved the timepoints but moved the far-end zero crossings by 12 to 30 ps against
+   trtol 1, so it was not kept.
+
+Supply ringing behind the package
+   The first decoupling (27 pF of MIM direct and 54 pF behind 3.5 ohm) and the package's 0.5 nH a rail
+   rang at each burst of edges. A short whole-circuit run at typical (fixed codes 32/32, no logic,
+   extracted core) gave 186 mV p-p of droop and an eye width of 0.516 UI; the same run with a 1 pH,
+   1 mohm package gave 0.863 UI. A bank of 145 pF of NMOS in inversion was added directly, and 546 pF of
+   PMOS in inversion joined the damped branch, whose resistor fell to 1.5 ohm, near the square root of
+   L/C. The short run then gave 72 mV of droop and 0.758 UI. The MOS banks take about 55,000 um2.
+
+Leg gates slowed by the drawn core's wiring
+   With the extracted core the whole circuit's pads rose in 37.9 ps and fell in 54.0 ps at typical, and
+   the common mode rippled 124 mV p-p; with the core's schematic the short run gave 20.6 and 20.0 ps and
+   64 mV. The extraction puts 1.5 to 18.5 fF of wiring on each NMOS gate net, about twice the PMOS gate
+   nets' 1.6 to 9.9 fF, and 66 fF on each slice's drain node, none of which the drive bench carried.
+   With those loads added to the drive bench the NOR2 gates switched in 49 to 70 ps at slow_cold. The
+   NOR2 data PMOS grew 1.7 to 2.1 times, its code PMOS to about 4 times the data PMOS, its NMOS 2 to 2.6
+   times, the NAND2 code NMOS to about 3.7 times its data NMOS and its data devices 1.05 to 1.3 times,
+   and the last three taper stages 1.1 to 1.3 times. The drive bench's worst edge at slow_cold is now 39.7 ps, and the short whole run gives
+   34.5 ps rise, 34.9 ps fall and 46.9 mV of common-mode ripple. The cost is power (next note).
+
+Power above the specification's 26 mW
+   The first cut drew 20.4 mW at typical on the schematic. The 40 ps edges at slow_cold, the drawn
+   core's gate wiring and the larger leg gates raised the pre-drivers' share: the whole circuit drew
+   26.37 mW before the NOR2 resize and draws more after it (see the results table). The output stage
+   draws about 9.9 mW at 6 dB and cannot shrink. The pre-drivers' taper runs at a fan-out near 2 to hold
+   40 ps at slow_cold, so it roughly doubles the leg gates' own switching power. The row stays pending;
+   a taper at a larger fan-out with faster leg gates is the next step, and it was not tried yet.

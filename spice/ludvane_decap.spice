@@ -26,11 +26,19 @@ XC17 vdd vss cap_cmim w=30u l=30u
 XC18 vdd vss cap_cmim w=30u l=30u
 XC19 vdd vss cap_cmim w=30u l=30u
 
+* direct MOS bank
+* NMOS in inversion, gate on vdd: 57 devices of 200 um x 1 um, 145 pF at 12.7 fF/um2, 0.5 nA/um2 of
+* gate leakage at typical. The 1 um length keeps the channel's own resistance near 0.1 ohm per
+* device so that it charges within a UI.
+XMN vdd vss vss vss sg13_lv_nmos w=200u l=1u ng=100 m=57
+
 * damped bank
-* 40 more units, 54 pF, in series with 3.5 ohm of rppd. The package's 1 nH loop and the direct bank
-* ring near 0.85 GHz, and this branch damps that resonance. The resistor sits on the vss side, because
-* an rppd body held at vdd above its substrate stopped ngspice finding an operating point.
-XRD damped vss vss rppd w=80u l=0.8u
+* 40 MIM units (54 pF) and PMOS in inversion (215 devices of 200 um x 1 um, about 546 pF) in series with
+* 1.5 ohm of rppd, near sqrt(L/C) of the package's 1 nH loop and the 780 pF on die. The package and the
+* direct bank ring near 0.4 GHz, and this branch damps that resonance. The resistor sits on the vss side,
+* because an rppd body held at vdd above its substrate stopped ngspice finding an operating point.
+XRD damped vss vss rppd w=185u l=0.8u
+XMP vdd damped vdd vdd sg13_lv_pmos w=200u l=1u ng=100 m=215
 XD0 vdd damped cap_cmim w=30u l=30u
 XD1 vdd damped cap_cmim w=30u l=30u
 XD2 vdd damped cap_cmim w=30u l=30u

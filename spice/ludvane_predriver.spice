@@ -5,7 +5,8 @@
 * tap select
 * A NAND-NAND mux keeps the data lines on gate load only. x is a symmetric NAND2, with both stacking
 * orders in parallel, so that a post-tap slice sees the same delay as a main-tap slice.
-* Edge times in the comments are 20 to 80% at slow_cold, from the drive bench on the schematic.
+* Edge times in the comments are 20 to 80% at slow_cold, from the drive bench on the schematic with
+* the drawn core's wire loads.
 XSP selb sel_post vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; static select, minimum
 XSN selb sel_post vss vss sg13_lv_nmos w=0.15u l=0.13u  ; static select, minimum
 XMAP am d_main vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; am rises in 35 ps; 12 of these load each data line
@@ -25,87 +26,88 @@ XMCR mct am vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
 
 * taper
 * Five inverters at a fan-out near 2, an odd count because the data lines arrive inverted.
-* P/N near 1.8 gives equal rise and fall with multi-finger devices. y4's PMOS and d's NMOS carry
-* 3.5% extra, which delays d's rise against its fall by about 4 ps at slow_cold, so that a rising
-* pad crosses together with the other pad's falling edge at every corner.
-XI1P y1 x vdd vdd sg13_lv_pmos w=1.35u l=0.13u ng=2  ; y1 rises in 38 ps
-XI1N y1 x vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; y1 falls in 38 ps
-XI2P y2 y1 vdd vdd sg13_lv_pmos w=2.75u l=0.13u ng=4  ; y2 rises in 36 ps
-XI2N y2 y1 vss vss sg13_lv_nmos w=1.50u l=0.13u ng=2  ; y2 falls in 37 ps
-XI3P y3 y2 vdd vdd sg13_lv_pmos w=5.15u l=0.13u ng=6  ; y3 rises in 37 ps
-XI3N y3 y2 vss vss sg13_lv_nmos w=2.90u l=0.13u ng=4  ; y3 falls in 36 ps
-XI4P y4 y3 vdd vdd sg13_lv_pmos w=10.75u l=0.13u ng=12  ; y4 rises in 35 ps
-XI4N y4 y3 vss vss sg13_lv_nmos w=5.60u l=0.13u ng=6  ; y4 falls in 36 ps
-XI5P d y4 vdd vdd sg13_lv_pmos w=20.60u l=0.13u ng=22  ; d rises in 37 ps
-XI5N d y4 vss vss sg13_lv_nmos w=11.25u l=0.13u ng=12  ; d falls in 36 ps
+* P/N near 1.8 gives equal rise and fall with multi-finger devices. y4's PMOS and d's NMOS carry 8%
+* extra, which delays d's rise against its fall, so that a rising pad crosses together with the other
+* pad's falling edge. Of 3.5, 8 and 12%, 8% gave the least common-mode ripple in the whole circuit.
+XI1P y1 x vdd vdd sg13_lv_pmos w=1.35u l=0.13u ng=2  ; y1 rises in 40 ps
+XI1N y1 x vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; y1 falls in 40 ps
+XI2P y2 y1 vdd vdd sg13_lv_pmos w=2.90u l=0.13u ng=4  ; y2 rises in 39 ps
+XI2N y2 y1 vss vss sg13_lv_nmos w=1.60u l=0.13u ng=2  ; y2 falls in 39 ps
+XI3P y3 y2 vdd vdd sg13_lv_pmos w=6.05u l=0.13u ng=7  ; y3 rises in 39 ps
+XI3N y3 y2 vss vss sg13_lv_nmos w=3.30u l=0.13u ng=4  ; y3 falls in 39 ps
+XI4P y4 y3 vdd vdd sg13_lv_pmos w=13.70u l=0.13u ng=15  ; y4 rises in 36 ps
+XI4N y4 y3 vss vss sg13_lv_nmos w=6.85u l=0.13u ng=7  ; y4 falls in 38 ps
+XI5P d y4 vdd vdd sg13_lv_pmos w=27.15u l=0.13u ng=29  ; d rises in 39 ps
+XI5N d y4 vss vss sg13_lv_nmos w=15.50u l=0.13u ng=15  ; d falls in 36 ps
 
 * estimated wire load of d along the 14 leg gates
 Cwd d vss 8f
 
 * pull-up leg gates
-* Each leg's gate is sized for its units plus 1.65 for fixed parasitics (legs 1 and 2 count as 2.5),
-* with 0.201 um of data PMOS and 0.143 um of data NMOS a unit. The code NMOS at the bottom of the stack
-* is 1.9 times wider, off the data path, and the code PMOS only holds a disabled leg off.
+* Each leg's gate is sized for its units and the wiring that the core's extraction puts on its net.
+* The code NMOS at the bottom of the stack is about 3.7 times the data NMOS, off the data path, and the
+* code PMOS only holds a disabled leg off.
 * The base leg's second input is tied high so that it keeps the delay of the binary legs.
-XNAP0 gp0 d vdd vdd sg13_lv_pmos w=4.95u l=0.13u ng=6  ; 23 units, gp0 rises in 37 ps
+XNAP0 gp0 d vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=8  ; 23 units, gp0 rises in 37 ps
 XNAQ0 gp0 vdd vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=2  ; tied off, the binary legs' drain load
-XNAN0 gp0 d nas0 vss sg13_lv_nmos w=3.55u l=0.13u ng=4  ; gp0 falls in 36 ps
-XNAM0 nas0 vdd vss vss sg13_lv_nmos w=6.80u l=0.13u ng=8  ; tied on, as a set code bit
-XNAP1 gp1 d vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; 1 unit, gp1 rises in 21 ps
+XNAN0 gp0 d nas0 vss sg13_lv_nmos w=3.95u l=0.13u ng=4  ; gp0 falls in 38 ps
+XNAM0 nas0 vdd vss vss sg13_lv_nmos w=14.30u l=0.13u ng=17  ; tied on, as a set code bit
+XNAP1 gp1 d vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; 1 unit, gp1 rises in 29 ps
 XNAQ1 gp1 cp0 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; holds a disabled leg off
-XNAN1 gp1 d nas1 vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; gp1 falls in 23 ps
-XNAM1 nas1 cp0 vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
-XNAP2 gp2 d vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; 2 units, gp2 rises in 26 ps
+XNAN1 gp1 d nas1 vss sg13_lv_nmos w=0.65u l=0.13u ng=2  ; gp1 falls in 35 ps
+XNAM1 nas1 cp0 vss vss sg13_lv_nmos w=2.40u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
+XNAP2 gp2 d vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; 2 units, gp2 rises in 32 ps
 XNAQ2 gp2 cp1 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; holds a disabled leg off
-XNAN2 gp2 d nas2 vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; gp2 falls in 29 ps
-XNAM2 nas2 cp1 vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
-XNAP3 gp3 d vdd vdd sg13_lv_pmos w=1.15u l=0.13u ng=2  ; 4 units, gp3 rises in 32 ps
+XNAN2 gp2 d nas2 vss sg13_lv_nmos w=0.65u l=0.13u ng=2  ; gp2 falls in 38 ps
+XNAM2 nas2 cp1 vss vss sg13_lv_nmos w=2.40u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
+XNAP3 gp3 d vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; 4 units, gp3 rises in 36 ps
 XNAQ3 gp3 cp2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled leg off
-XNAN3 gp3 d nas3 vss sg13_lv_nmos w=0.80u l=0.13u ng=2  ; gp3 falls in 36 ps
-XNAM3 nas3 cp2 vss vss sg13_lv_nmos w=1.55u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
-XNAP4 gp4 d vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=2  ; 8 units, gp4 rises in 35 ps
+XNAN3 gp3 d nas3 vss sg13_lv_nmos w=0.95u l=0.13u ng=2  ; gp3 falls in 37 ps
+XNAM3 nas3 cp2 vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
+XNAP4 gp4 d vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=2  ; 8 units, gp4 rises in 35 ps
 XNAQ4 gp4 cp3 vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=2  ; holds a disabled leg off
-XNAN4 gp4 d nas4 vss sg13_lv_nmos w=1.40u l=0.13u ng=2  ; gp4 falls in 36 ps
-XNAM4 nas4 cp3 vss vss sg13_lv_nmos w=2.65u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
-XNAP5 gp5 d vdd vdd sg13_lv_pmos w=3.55u l=0.13u ng=4  ; 16 units, gp5 rises in 36 ps
+XNAN4 gp4 d nas4 vss sg13_lv_nmos w=1.50u l=0.13u ng=2  ; gp4 falls in 38 ps
+XNAM4 nas4 cp3 vss vss sg13_lv_nmos w=5.55u l=0.13u ng=8  ; code bit, wide to cut the stack's resistance
+XNAP5 gp5 d vdd vdd sg13_lv_pmos w=4.45u l=0.13u ng=5  ; 16 units, gp5 rises in 37 ps
 XNAQ5 gp5 cp4 vdd vdd sg13_lv_pmos w=0.90u l=0.13u ng=2  ; holds a disabled leg off
-XNAN5 gp5 d nas5 vss sg13_lv_nmos w=2.55u l=0.13u ng=4  ; gp5 falls in 38 ps
-XNAM5 nas5 cp4 vss vss sg13_lv_nmos w=4.90u l=0.13u ng=6  ; code bit, wide to cut the stack's resistance
-XNAP6 gp6 d vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=8  ; 32 units, gp6 rises in 38 ps
+XNAN5 gp5 d nas5 vss sg13_lv_nmos w=2.90u l=0.13u ng=4  ; gp5 falls in 38 ps
+XNAM5 nas5 cp4 vss vss sg13_lv_nmos w=10.30u l=0.13u ng=13  ; code bit, wide to cut the stack's resistance
+XNAP6 gp6 d vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=10  ; 32 units, gp6 rises in 37 ps
 XNAQ6 gp6 cp5 vdd vdd sg13_lv_pmos w=1.70u l=0.13u ng=2  ; holds a disabled leg off
-XNAN6 gp6 d nas6 vss sg13_lv_nmos w=4.85u l=0.13u ng=6  ; gp6 falls in 37 ps
-XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=9.30u l=0.13u ng=10  ; code bit, wide to cut the stack's resistance
+XNAN6 gp6 d nas6 vss sg13_lv_nmos w=5.35u l=0.13u ng=6  ; gp6 falls in 38 ps
+XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; code bit, wide to cut the stack's resistance
 
 * pull-down leg gates
-* NOR2 on the complement of the code bit, so a set bit turns its leg on. 0.166 um of data PMOS and
-* 0.064 um of data NMOS a unit, with the code PMOS at the supply 2.0 times wider.
+* NOR2 on the complement of the code bit, so a set bit turns its leg on. The NMOS gate nets carry about
+* twice the wiring of the PMOS ones, so these gates are larger than the pull-up's. The code PMOS at the
+* supply is about 4 times the data PMOS.
 * The base leg's second input is tied low.
-XNOP0 gn0 d nos0 vdd sg13_lv_pmos w=4.10u l=0.13u ng=6  ; 23 units, gn0 rises in 33 ps
-XNOQ0 nos0 vss vdd vdd sg13_lv_pmos w=8.20u l=0.13u ng=10  ; tied on, as a set code bit
-XNON0 gn0 d vss vss sg13_lv_nmos w=1.60u l=0.13u ng=2  ; gn0 falls in 35 ps
+XNOP0 gn0 d nos0 vdd sg13_lv_pmos w=6.90u l=0.13u ng=10  ; 23 units, gn0 rises in 36 ps
+XNOQ0 nos0 vss vdd vdd sg13_lv_pmos w=27.55u l=0.13u ng=34  ; tied on, as a set code bit
+XNON0 gn0 d vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; gn0 falls in 36 ps
 XNOM0 gn0 vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; tied off, the binary legs' drain load
-XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=0.70u l=0.13u ng=2  ; 1 unit, gn1 rises in 24 ps
-XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
-XNON1 gn1 d vss vss sg13_lv_nmos w=0.25u l=0.13u  ; gn1 falls in 25 ps
+XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; 1 unit, gn1 rises in 35 ps
+XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; code bit, wide to cut the stack's resistance
+XNON1 gn1 d vss vss sg13_lv_nmos w=0.65u l=0.13u  ; gn1 falls in 36 ps
 XNOM1 gn1 cnb0 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
-XNOP2 gn2 d nos2 vdd sg13_lv_pmos w=0.70u l=0.13u ng=2  ; 2 units, gn2 rises in 28 ps
-XNOQ2 nos2 cnb1 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
-XNON2 gn2 d vss vss sg13_lv_nmos w=0.25u l=0.13u  ; gn2 falls in 32 ps
+XNOP2 gn2 d nos2 vdd sg13_lv_pmos w=1.20u l=0.13u ng=3  ; 2 units, gn2 rises in 31 ps
+XNOQ2 nos2 cnb1 vdd vdd sg13_lv_pmos w=4.70u l=0.13u ng=7  ; code bit, wide to cut the stack's resistance
+XNON2 gn2 d vss vss sg13_lv_nmos w=0.50u l=0.13u  ; gn2 falls in 36 ps
 XNOM2 gn2 cnb1 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
-XNOP3 gn3 d nos3 vdd sg13_lv_pmos w=0.95u l=0.13u ng=2  ; 4 units, gn3 rises in 31 ps
-XNOQ3 nos3 cnb2 vdd vdd sg13_lv_pmos w=1.90u l=0.13u ng=2  ; code bit, wide to cut the stack's resistance
-XNON3 gn3 d vss vss sg13_lv_nmos w=0.35u l=0.13u  ; gn3 falls in 37 ps
+XNOP3 gn3 d nos3 vdd sg13_lv_pmos w=1.55u l=0.13u ng=3  ; 4 units, gn3 rises in 37 ps
+XNOQ3 nos3 cnb2 vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=7  ; code bit, wide to cut the stack's resistance
+XNON3 gn3 d vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; gn3 falls in 39 ps
 XNOM3 gn3 cnb2 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
-XNOP4 gn4 d nos4 vdd sg13_lv_pmos w=1.60u l=0.13u ng=2  ; 8 units, gn4 rises in 32 ps
-XNOQ4 nos4 cnb3 vdd vdd sg13_lv_pmos w=3.20u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
-XNON4 gn4 d vss vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; gn4 falls in 38 ps
+XNOP4 gn4 d nos4 vdd sg13_lv_pmos w=2.70u l=0.13u ng=3  ; 8 units, gn4 rises in 37 ps
+XNOQ4 nos4 cnb3 vdd vdd sg13_lv_pmos w=10.75u l=0.13u ng=13  ; code bit, wide to cut the stack's resistance
+XNON4 gn4 d vss vss sg13_lv_nmos w=1.40u l=0.13u ng=3  ; gn4 falls in 36 ps
 XNOM4 gn4 cnb3 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; holds a disabled leg off
-XNOP5 gn5 d nos5 vdd sg13_lv_pmos w=2.90u l=0.13u ng=4  ; 16 units, gn5 rises in 33 ps
-XNOQ5 nos5 cnb4 vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=6  ; code bit, wide to cut the stack's resistance
-XNON5 gn5 d vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; gn5 falls in 36 ps
+XNOP5 gn5 d nos5 vdd sg13_lv_pmos w=5.15u l=0.13u ng=7  ; 16 units, gn5 rises in 38 ps
+XNOQ5 nos5 cnb4 vdd vdd sg13_lv_pmos w=19.65u l=0.13u ng=20  ; code bit, wide to cut the stack's resistance
+XNON5 gn5 d vss vss sg13_lv_nmos w=2.60u l=0.13u ng=4  ; gn5 falls in 36 ps
 XNOM5 gn5 cnb4 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=2  ; holds a disabled leg off
-XNOP6 gn6 d nos6 vdd sg13_lv_pmos w=5.55u l=0.13u ng=6  ; 32 units, gn6 rises in 33 ps
-XNOQ6 nos6 cnb5 vdd vdd sg13_lv_pmos w=11.20u l=0.13u ng=12  ; code bit, wide to cut the stack's resistance
-XNON6 gn6 d vss vss sg13_lv_nmos w=2.15u l=0.13u ng=4  ; gn6 falls in 38 ps
+XNOP6 gn6 d nos6 vdd sg13_lv_pmos w=9.65u l=0.13u ng=10  ; 32 units, gn6 rises in 38 ps
+XNOQ6 nos6 cnb5 vdd vdd sg13_lv_pmos w=37.65u l=0.13u ng=40  ; code bit, wide to cut the stack's resistance
+XNON6 gn6 d vss vss sg13_lv_nmos w=4.95u l=0.13u ng=9  ; gn6 falls in 37 ps
 XNOM6 gn6 cnb5 vss vss sg13_lv_nmos w=1.00u l=0.13u ng=2  ; holds a disabled leg off
 .ends ludvane_predriver

@@ -89,7 +89,9 @@ XTZ zq vss vss vss sg13_lv_nmos w=0.50u l=0.5u
 
 * applied-code line drivers
 * Each line feeds the same leg input of 24 pre-drivers across both sides, plus about 60 fF of wire.
-* Both stages run at fan-out 4 of each bit's own load, so the 12 bits arrive within a few ps.
+* Both stages run at fan-out 4 of each bit's own load. The first stages' inputs differ 4 times from
+* bit 0 to bit 5, so the logic's boundary cell was 26 ps slower on bit 5 at slow_cold, and a change
+* from 31 to 32 passed the pull-up through code 0; the dummies below level those inputs.
 XAp0P cp0_i applied_p0 vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=2  ; load about 72 um of gate
 XAp0N cp0_i applied_p0 vss vss sg13_lv_nmos w=1.50u l=0.13u
 XBp0P cp0 cp0_i vdd vdd sg13_lv_pmos w=12.05u l=0.13u ng=7
@@ -138,6 +140,30 @@ XAn5P cnb5_i applied_nb5 vdd vdd sg13_lv_pmos w=13.85u l=0.13u ng=7  ; load abou
 XAn5N cnb5_i applied_nb5 vss vss sg13_lv_nmos w=6.95u l=0.13u ng=4
 XBn5P cnb5 cnb5_i vdd vdd sg13_lv_pmos w=55.45u l=0.13u ng=28
 XBn5N cnb5 cnb5_i vss vss sg13_lv_nmos w=27.75u l=0.13u ng=14
+* boundary-load dummies
+* Gate-only devices bring every bit's first-stage input to bit 5's, 19.0 um of gate on the pull-up
+* lines and 20.8 um on the pull-down lines, so the boundary cells of one half see one load (apply_skew
+* bench: 7 to 16 ps between the pull-up lines at slow_cold, against 23 to 26 ps without them).
+XDn0P vdd applied_nb0 vdd vdd sg13_lv_pmos w=10.67u l=0.13u ng=5  ; 4.80 um of first stage, brought to 20.8 um
+XDn0N vss applied_nb0 vss vss sg13_lv_nmos w=5.33u l=0.13u ng=3
+XDn1P vdd applied_nb1 vdd vdd sg13_lv_pmos w=10.67u l=0.13u ng=5  ; 4.80 um of first stage, brought to 20.8 um
+XDn1N vss applied_nb1 vss vss sg13_lv_nmos w=5.33u l=0.13u ng=3
+XDn2P vdd applied_nb2 vdd vdd sg13_lv_pmos w=10.17u l=0.13u ng=5  ; 5.55 um of first stage, brought to 20.8 um
+XDn2N vss applied_nb2 vss vss sg13_lv_nmos w=5.08u l=0.13u ng=3
+XDn3P vdd applied_nb3 vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=4  ; 7.75 um of first stage, brought to 20.8 um
+XDn3N vss applied_nb3 vss vss sg13_lv_nmos w=4.35u l=0.13u ng=2
+XDn4P vdd applied_nb4 vdd vdd sg13_lv_pmos w=5.80u l=0.13u ng=3  ; 12.10 um of first stage, brought to 20.8 um
+XDn4N vss applied_nb4 vss vss sg13_lv_nmos w=2.90u l=0.13u ng=1
+XDp0P vdd applied_p0 vdd vdd sg13_lv_pmos w=9.67u l=0.13u ng=5  ; 4.50 um of first stage, brought to 19.0 um
+XDp0N vss applied_p0 vss vss sg13_lv_nmos w=4.83u l=0.13u ng=2
+XDp1P vdd applied_p1 vdd vdd sg13_lv_pmos w=9.67u l=0.13u ng=5  ; 4.50 um of first stage, brought to 19.0 um
+XDp1N vss applied_p1 vss vss sg13_lv_nmos w=4.83u l=0.13u ng=2
+XDp2P vdd applied_p2 vdd vdd sg13_lv_pmos w=9.17u l=0.13u ng=5  ; 5.25 um of first stage, brought to 19.0 um
+XDp2N vss applied_p2 vss vss sg13_lv_nmos w=4.58u l=0.13u ng=2
+XDp3P vdd applied_p3 vdd vdd sg13_lv_pmos w=7.87u l=0.13u ng=4  ; 7.20 um of first stage, brought to 19.0 um
+XDp3N vss applied_p3 vss vss sg13_lv_nmos w=3.93u l=0.13u ng=2
+XDp4P vdd applied_p4 vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=3  ; 11.20 um of first stage, brought to 19.0 um
+XDp4N vss applied_p4 vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1
 
 * estimated wire load of the code lines
 Cwp0 cp0 vss 60f

@@ -64,7 +64,8 @@ def eye(run_dir, output):
                   linewidth=0.4, alpha=0.5)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title("PRBS7 at 6 dB through the line, typical (schematic, whole bench)", fontsize=9)
+    axes.set_title("PRBS7 at 6 dB through the line, typical (extracted core, package, whole bench)",
+                   fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -75,9 +76,13 @@ def main():
     parser = argparse.ArgumentParser(description="draw the datasheet's plots from the last runs")
     parser.add_argument("--whole", default="build/signoff/ludvane.sim.whole/spec/whole/typical",
                         help="run folder of the whole circuit")
+    parser.add_argument("--plots", nargs="+", choices=["sweep", "eye"], default=["sweep", "eye"],
+                        help="which plots to draw")
     options = parser.parse_args()
-    slice_sweep(ROOT / "doc/slice_sweep.png")
-    eye(ROOT / options.whole, ROOT / "doc/eye_typical.png")
+    if "sweep" in options.plots:
+        slice_sweep(ROOT / "doc/slice_sweep.png")
+    if "eye" in options.plots:
+        eye(ROOT / options.whole, ROOT / "doc/eye_typical.png")
 
 
 if __name__ == "__main__":

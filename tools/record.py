@@ -36,7 +36,7 @@ RUNS["comparator_mismatch"] = (RECORDS, "comparator", "comparator offset over 20
 STATISTICS = {"resistance_mismatch": ["pullup_ohm", "pulldown_ohm", "code_p", "code_n"],
               "comparator_mismatch": ["offset_mv"]}
 RUNS["apply_skew"] = (RECORDS, "apply_skew", "the twelve applied-code lines at a change from code 31 to 32 in both "
-                      "halves, every bit changing: their spread in time", [],
+                      "halves and back, every bit changing: their spread in time", [],
                       ["slow_cold", "typical", "slow_hot", "fast_cold"], 0)
 RUNS["whole_crossing"] = (CROSSINGS, "whole", "the whole circuit at the fast, hot and low-supply crossing", [],
                           ["fast_hot_low"], 0)
@@ -45,21 +45,48 @@ for bench in ("slice_sweep", "comparator", "resistance", "levels", "drive"):
                                  CROSSING_CORNERS, 0)
 
 
+# figures that signoff's one-line summary leaves off, read from the run's own log
+SUMMARY = {"apply_skew": ("run.log", ["skew_p_ps", "skew_n_ps", "skew_ps"]),
+           "crossing_drive": ("post.log", ["edge_ps", "jitter_ps", "jitter_both_ps"]),
+           "whole_crossing": ("post.log", ["eye_height_mv", "eye_width_ui", "cm_ripple_mv", "pad_rise_ps",
+                                           "pad_fall_ps", "supply_droop_mv", "devices", "accepted_timepoints",
+                                           "cpu_seconds"])}
+
+
+def summary(log, corner, figures):
+    """the named figures as the bench printed them in one corner's log"""
+    text = log.read_text()
+    found = []
+    for name in figures:
+        values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not values:
+            raise SystemExit(f"record: {log} prints no {name}")
+        found.append(f"{name} = {float(values[-1]):.4g}")
+    return [f"{corner}: " + ", ".join(found)]
+
+
 def sample_statistics(folder, corner, figures):
     """mean, sigma, lowest and highest of each figure over the mismatch samples of one corner"""
     values = {name: [] for name in figures}
     samples = sorted(folder.glob(f"{corner}_sample_*"))
+    if not samples:
+        raise SystemExit(f"record: {folder} holds no samples of {corner}")
+    misses = []
     for sample in samples:
         logs = [log for log in (sample / "command.log", sample / "run.log") if log.exists()]
         if not logs:
             raise SystemExit(f"record: {sample} holds no log")
         text = logs[0].read_text()
+        found = {name: re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M) for name in figures}
+
+        # keep a sample that printed no figure as a listed miss, out of the statistics
+        if not all(found.values()):
+            lacking = ", ".join(name for name, numbers in found.items() if not numbers)
+            misses.append(f"  miss: {sample.name} printed no {lacking} (see the corner's output above)")
+            continue
         for name in figures:
-            found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)
-            if not found:
-                raise SystemExit(f"record: {sample} printed no {name}")
-            values[name] += [float(value) for value in found]
-    lines = [f"{corner}: {len(samples)} samples"]
+            values[name] += [float(value) for value in found[name]]
+    lines = [f"{corner}: {len(samples)} samples, {len(misses)} of them missed"] + misses
     for name, numbers in values.items():
         numbers = np.array(numbers)
         lines.append(f"  {name}: mean {numbers.mean():.3f}, sigma {numbers.std(ddof=1):.3f}, "
@@ -80,6 +107,7 @@ def main():
              "corner's output names the blocks simulated as schematics; ludvane_core, where a bench holds it, is its "
              "merged extraction.", ""]
     failed = False
+    folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
     for corner in options.corners or corners:
         command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(samples),
                    "-j", str(options.cores)]
@@ -95,12 +123,14 @@ def main():
         # keep the data files for the plots, outside the repository
         keep = ROOT / "build" / "records" / options.run / corner
         keep.mkdir(parents=True, exist_ok=True)
-        folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
         for data in folder.glob(f"{corner}*/*.txt"):
             shutil.copy(data, keep / data.name)
+        if options.run in SUMMARY:
+            log, figures = SUMMARY[options.run]
+            lines += summary(folder / corner / log, corner, figures) + [""]
         if samples:
             lines += sample_statistics(folder, corner, STATISTICS[options.run]) + [""]
-            print("\n".join(lines[-len(STATISTICS[options.run]) - 2:]), flush=True)
+            print("\n".join(lines[lines.index(f"{corner}:") + 3:]), flush=True)
     (ROOT / "records" / f"{options.run}.txt").write_text("\n".join(lines))
     return 1 if failed else 0
 

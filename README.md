@@ -10,7 +10,8 @@ successive-approximation search sets a 6-bit code for the PMOS side against a 60
 zq pin, then one for the NMOS side against a copy of the trimmed pull-up.
 
 Every circuit is transistor level on the kit's sg13_lv devices, rppd resistors and MIM capacitors. The
-calibration logic is synthesisable SystemVerilog and runs inside the circuit simulations through
+output core (one pad's twelve slices and the replica) is drawn in Magic from the kit's device generators.
+The calibration logic is synthesisable SystemVerilog and runs inside the circuit simulations through
 ngspice's d_cosim.
 
 ## Block diagram
@@ -33,38 +34,60 @@ ngspice's d_cosim.
                | cmp_out          +--------------+--------------+
                +----------------->| rtl/ludvane_ctrl, _cal (SAR) |<-- cal_clk, cal_req, rst_n
                                   +------------------------------+
+
+     ludvane_decap across vdd and vss: MIM and MOS direct, and a bank behind 1.5 ohm that damps the
+     package's resonance
 ```
 
 ## Results
 
-Figures are from `signoff run signoff/ludvane.toml` and `signoff sim` on the schematic netlists, with
-estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the
-Verilog-A model does not exist yet. The last line of the sign-off run is SIGNOFF OPEN: every row that
-fails or is not built stands in `signoff/pending`.
+The figures below are from `signoff run signoff/ludvane.toml` of this revision. Every bench that holds
+`ludvane_core` simulates its drawn layout's extraction (Magic, capacitance only, the fingers of each leg
+merged); the other blocks are schematics with estimated wire loads. The whole bench runs the calibration
+logic through d_cosim and feeds the circuit through a package model. No figure comes from the Verilog-A
+model, which does not exist yet. The run ends SIGNOFF OPEN: the rows and parts in `signoff/pending`
+are not met or not built, and nothing else fails. `signoff run signoff/core.toml` (DRC, LVS, extraction
+and the core's pad capacitance) ends SIGNOFF PASS.
 
-| Row (specification) | Limit | Worst result | Where | Run |
+| Row (specification) | Limit | Worst result | Margin | Where | Run |
+|---|---|---|---|---|---|
+| Output resistance after trim, pull-up | 45 to 55 ohm | 49.64 ohm | 4.64 ohm | fast_cold | resistance, extracted core |
+| Output resistance after trim, pull-down | 45 to 55 ohm | 49.55 ohm | 4.55 ohm | fast_cold | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 50.73 ohm | 4.27 ohm | | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.70 ohm | 4.30 ohm | | resistance, extracted core |
+| Stretch: within 7% (46.5 to 53.5 ohm) | printed only | met, with mismatch too | | | resistance, extracted core |
+| Pre-trim error at the reset code 32 | reported | -23.6% to +13.0% | | fast_cold, slow_hot | resistance, extracted core |
+| Differential return loss to 2 GHz | at least 10 dB | 15.44 dB | 5.44 dB | fast_cold, 6 dB | return_loss, extracted core |
+| Main-only swing at 1.08 V | at least 800 mVppd | 1103.5 mVppd | 303.5 mV | slow_hot | levels, extracted core |
+| De-emphasis error | within 1 dB | -0.26 dB | 0.74 dB | fast_cold, 6 dB | levels, extracted core |
+| Calibration cycles | at most 32 | 21 | 11 cycles | every corner | whole, extracted core |
+| Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 380 mV (496 mV at typical) | 230 mV | slow_cold | whole, extracted core |
+| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.622 UI (0.778 UI at typical) | 0.022 UI | slow_cold | whole, extracted core |
+| Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 29.69 mW, not met | -3.69 mW | typical | whole, extracted core |
+| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.17 mV | | typical | comparator, schematic |
+| Model's eye height within 15% of the transistors | 0.85 to 1.15 | not measured: no model yet | | | pending |
+
+The project adds rows of its own, which gate CI like the specification's:
+
+| Project row | Limit | Worst result | Where | Run |
 |---|---|---|---|---|
-| Output resistance after trim, pull-up | 45 to 55 ohm | 50.80 ohm (50.22 to 50.80) | slow_cold | resistance, schematic |
-| Output resistance after trim, pull-down | 45 to 55 ohm | 51.57 ohm (50.41 to 51.57) | fast_cold | resistance, schematic |
-| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 52.42 ohm (49.61 to 52.42) | fast_cold | resistance, schematic |
-| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 53.37 ohm (49.82 to 53.37) | fast_cold | resistance, schematic |
-| Stretch: within 7% (46.5 to 53.5 ohm) | printed only | met, with mismatch too | | resistance, schematic |
-| Pre-trim error at the reset code 32 | reported | -37.5% to +24.9% | fast_cold, slow_hot | resistance, schematic |
-| Differential return loss to 2 GHz | at least 10 dB | 12.84 dB | slow_cold, 6 dB, settled state | return_loss, schematic |
-| Main-only swing at 1.08 V | at least 800 mVppd | 1141 mVppd | slow_hot | levels, schematic |
-| De-emphasis error | within 1 dB | -0.90 dB | slow_cold, 6 dB | levels, schematic |
-| Calibration cycles | at most 32 | 21 | every corner | whole, schematic |
-| Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 381 mV (566 mV at typical) | slow_hot | whole, schematic |
-| Eye width | at least 0.6 UI, stretch 0.7 | 0.81 UI (0.93 UI at typical) | slow_hot | whole, schematic |
-| Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 20.4 mW | typical | whole, schematic |
-| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.42 mV | typical | comparator, schematic |
-| Model's eye height within 15% of the transistors | 0.85 to 1.15 | not measured: no model yet | | pending |
+| Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.97 ohm | | whole, extracted core |
+| `cal_err` after the calibration | low | low at every corner | | whole, extracted core |
+| Pads' common-mode ripple | at most 50 mV p-p | 57.9 mV, not met | slow_cold | whole, extracted core |
+| Pad rise, 20 to 80% | at most 60 ps | 40.3 ps | slow_cold | whole, extracted core |
+| Pad fall, 20 to 80% | at most 60 ps | 47.3 ps | slow_cold | whole, extracted core |
+| On-die supply droop behind the package | at most 120 mV p-p | 106 mV | fast_cold | whole, extracted core |
+| vref and mid after Apply | at most 50 mV | 7.7 mV | slow_hot | whole, extracted core |
+| Worst data-node edge, 20 to 80% | at most 40 ps (60 ps at slow_hot) | 39.58 ps (44.46 ps at slow_hot) | slow_cold | drive, schematic with the core's extracted wire loads |
+| Data-dependent jitter | at most 5 ps | 2.09 ps | slow_hot | drive, schematic with the core's extracted wire loads |
+| Core pad capacitance at 2 GHz | at most 500 fF | 155 fF | slow_hot | core_cap, extracted core (`signoff/core.toml`) |
 
-The whole circuit also reads back the codes that its logic applied, with the pads forced to VDD/2 at the
-end of the run: 50.06 to 50.63 ohm pull-up and 50.41 to 51.58 ohm pull-down, with `cal_err` low at every
-corner (project rows `whole_cal_err`, `whole_trimmed_pullup`, `whole_trimmed_pulldown`). The de-emphasis
-row is met with only 0.1 dB to spare at slow_cold, where the slice's FET is least linear (see the
-design failures note).
+Two rows are not met. Power is 29.69 mW at typical against 26 mW: the pre-drivers' taper holds 40 ps
+edges at slow_cold into the drawn core's gate wiring, and costs more than its budget allowed. The pads'
+common-mode ripple is 48 to 58 mV against the 50 mV aim. Both stand in `signoff/pending` with their
+causes in `doc/failures.rst`. The whole bench took 1102 to 1400 CPU seconds a corner, with
+3161 devices, in a run that shared the machine with recorded runs; that is above the 20 CPU minutes
+planned a corner at typical and fast_cold.
 
 ## Using it
 
@@ -76,10 +99,12 @@ python3 -m pip install -r requirements.txt && make whole     # the main job: the
 python3 -m pip install -r requirements.txt && make test      # the tests
 ```
 
-`make signoff` runs every check at every corner (about half an hour on 8 cores). `signoff` is a tool
-that the project needs: it is installed on the machine and is not part of this repository. Its last
-line gives the verdict, and only SIGNOFF PASS is signed off. Continuous integration (`.ci/run`)
-installs the packages, runs `make test`, and runs `signoff run signoff/ludvane.toml`.
+`make signoff` runs every check at every corner (about 35 minutes on 8 cores). `signoff` is a tool that
+the project needs: it is installed on the machine and is not part of this repository. Its last line
+gives the verdict, and only SIGNOFF PASS is signed off. Continuous integration (`.ci/run`) installs the
+packages, builds the logic, the drawn core and its merged extraction from source, runs `make test`, and
+runs `signoff run` on `signoff/core.toml` and `signoff/ludvane.toml`. It prints its total CPU time,
+which must stay under 180 minutes so that a machine of 2 cores finishes within two hours.
 
 Other targets:
 
@@ -87,11 +112,22 @@ Other targets:
 |---|---|
 | `make rtl` | compiles the calibration logic for d_cosim (`build/rtl/ludvane_cosim.vvp`) |
 | `make rtl-synth` | synthesises the logic with Yosys and fails on any latch |
+| `make core-layout` | draws the output core in Magic (`build/layout/ludvane_core.gds`) |
+| `make core-netlist` | extracts the core and merges each leg's fingers (`build/layout/ludvane_core.spice`) |
+| `make core-signoff` | DRC, LVS, extraction and pad capacitance of the core |
+| `make core-png` | the layout picture in `doc/` |
 | `make bench-lib` | regenerates the line and the data stimulus in `bench/lib/` |
 | `make slice-sweep` | one slice's resistance over the code at every corner, kept in `records/` |
+| `make crossings` | the short benches at the corner crossings, kept in `records/` |
+| `make whole-crossing` | the whole circuit at fast and hot at 1.08 V, kept in `records/` |
+| `make resistance-mismatch` | the trim search over 200 mismatch samples at typical and fast_cold |
+| `make comparator-mismatch` | the comparator's offset over 200 mismatch samples |
+| `make apply-skew` | the spread of the twelve applied-code lines at a code change |
 | `make zq-open`, `make zq-short` | the whole circuit with zq open or shorted, kept in `records/` |
 | `make apply-midstream` | the whole circuit with data running through the apply edge, kept in `records/` |
-| `make plots` | the datasheet's plots, from the last runs |
+| `make plots` | the datasheet's plots, from the last runs (needs matplotlib) |
+
+The drawn core is in `doc/core_layout.png`.
 
 ## Ports
 
@@ -135,11 +171,12 @@ still too strong. On an error `cal_err` rises, the previous codes stay, and `cal
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: the IP's circuits |
+| `layout/` | the Magic script of the output core, its extraction script and the finger merge |
 | `rtl/` | calibration logic, and the wrapper that d_cosim runs |
 | `bench/` | benches (ngspice decks and Python commands that write decks), and bench fixtures in `bench/lib/` |
 | `measure/` | resistance, return loss and eye measurements, used by the benches |
 | `tests/` | tests of the measurements, fixtures and logic; test inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `doc/` | datasheet, design review, design failures |
+| `doc/` | datasheet, design review, design failures, plots and the layout picture |
 | `records/` | results of the recorded runs that CI does not repeat |
 | `tools/` | generators of the bench fixtures, the recorder and the plots |
