@@ -235,7 +235,28 @@ Trim under mismatch
 and fast_cold (``records/resistance_mismatch.txt``). Each sample gives eight values a half: both pads at
 the four de-emphasis settings.
 
-The record of this revision is not made yet.
+Over 199 good samples at fast_cold and 200 at typical the trimmed resistance stays within 48.6 to 51.9
+ohm, against 45 to 55:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pull-up mean / sigma / range (ohm)
+     - Pull-down mean / sigma / range (ohm)
+     - Codes, PMOS / NMOS
+   * - typical
+     - 49.99 / 0.28 / 49.36 to 50.88
+     - 50.02 / 0.37 / 48.90 to 51.18
+     - 18 to 21 / 14 to 18
+   * - fast_cold
+     - 49.89 / 0.38 / 49.55 to 50.86
+     - 49.93 / 0.49 / 48.64 to 51.90
+     - 2 to 3 / 1 to 4
+
+One fast_cold sample (178) is a listed miss: after its search found codes 3 / 3, the forced-pad
+operating point did not converge (gmin stepping failed at a pre-driver's internal node), so it gives no
+resistance. Its cause was not looked into.
 
 Pads and package
 ----------------

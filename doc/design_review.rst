@@ -62,7 +62,9 @@ First review
      - serious
      - R_s is 4 x 6 um (24 um2).
      - Mismatch rows, 10 samples at each corner; ``make resistance-mismatch`` records 200 fixed-seed
-       samples at typical and fast_cold (``records/resistance_mismatch.txt``).
+       samples at typical and fast_cold (``records/resistance_mismatch.txt``): sigma 0.28 / 0.37 ohm
+       (pull-up / pull-down) at typical and 0.38 / 0.49 ohm at fast_cold, every sample within 48.6 to
+       51.9 ohm. One fast_cold sample did not converge and is listed as a miss.
    * - D7
      - Open, shorted or wrong zq gives a saturated code and no error.
      - serious

@@ -89,6 +89,11 @@ causes in `doc/failures.rst`. The whole bench took 1102 to 1400 CPU seconds a co
 3161 devices, in a run that shared the machine with recorded runs; that is above the 20 CPU minutes
 planned a corner at typical and fast_cold.
 
+Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
+typical and fast_cold: every sample trimmed within 48.6 to 51.9 ohm, and one fast_cold sample, whose
+forced-pad operating point did not converge, is listed as a miss in `records/resistance_mismatch.txt`.
+The comparator's offset sigma over 200 samples is 1.41 mV (`make comparator-mismatch`).
+
 ## Using it
 
 Two commands set up and run everything on a fresh machine of this kind (the EDA tools and the kit are
