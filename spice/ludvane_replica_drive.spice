@@ -89,7 +89,10 @@ XTZ zq vss vss vss sg13_lv_nmos w=0.50u l=0.5u
 
 * applied-code line drivers
 * Each line feeds the same leg input of 24 pre-drivers across both sides, plus about 60 fF of wire.
-* Both stages run at fan-out 4 of each bit's own load. The first stages' inputs differ 4 times from
+* Both stages ran at fan-out 4 of each bit's own load when sized. The loads in the comments were counted
+* before the pre-driver's code NMOS (NAND2) grew about 2.1 times and its code PMOS (NOR2) about 3.4
+* times for the drawn core's wiring. The drivers were not resized, so the pull-down lines now spread
+* 55 ps at slow_cold (apply_skew record). The first stages' inputs differ 4 times from
 * bit 0 to bit 5, so the logic's boundary cell was 26 ps slower on bit 5 at slow_cold, and a change
 * from 31 to 32 passed the pull-up through code 0; the dummies below level those inputs.
 XAp0P cp0_i applied_p0 vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=2  ; load about 72 um of gate
