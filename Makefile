@@ -9,8 +9,8 @@ CORES ?= 2
 RTL_SOURCES := rtl/ludvane_cal.sv rtl/ludvane_ctrl.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/ludvane_cosim.sv
 
-.PHONY: all rtl rtl-synth test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream crossings \
-        resistance-mismatch comparator-mismatch apply-skew whole-crossing plots clean
+.PHONY: all rtl rtl-synth flow logic test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream crossings \
+        resistance-mismatch comparator-mismatch comparator-noise apply-skew whole-crossing plots clean
 
 all: rtl
 
@@ -24,6 +24,43 @@ build/rtl/ludvane_cosim.vvp: $(COSIM_SOURCES)
 rtl-synth: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang --top ludvane_ctrl $(RTL_SOURCES); synth -top ludvane_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*"
+
+# the logic's own bench: the Icarus testbench, then the logic against the replica model at every corner
+logic: rtl
+	$(SIGNOFF) sim $(CONFIG) logic --corner typical --samples 0
+
+# routed flow of the calibration logic, output in build/flow
+flow:
+	$(PYTHON) bench/flow.py
+
+# Verilog-A model for ngspice
+OPENVAF ?= openvaf
+MODEL_OSDI := build/model/ludvane_tx.osdi
+
+.PHONY: model model-records model-parameters model-prbs model-sweep
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/ludvane_tx.va model/ludvane_fet.vams
+	mkdir -p $(@D)
+	$(OPENVAF) model/ludvane_tx.va -o $@
+
+# every simulation of signoff/ludvane.toml and records/records.toml loads the model
+signoff whole logic: model
+slice-sweep zq-open zq-short apply-midstream resistance-mismatch comparator-mismatch comparator-noise apply-skew: model
+
+# the model's records: parameters of each corner, long eyes at 6 and 0 dB, its halves over every code
+model-records: model-parameters model-prbs model-sweep
+
+model-parameters: model core-netlist
+	$(PYTHON) tools/record.py model_parameters
+
+model-prbs: model core-netlist
+	$(PYTHON) tools/record.py model_prbs_6db
+	$(PYTHON) tools/record.py model_prbs_0db
+
+model-sweep: model core-netlist
+	$(PYTHON) tools/record.py model_sweep
 
 # unit tests of the measurements, fixtures and logic
 test: rtl
@@ -44,7 +81,7 @@ bench-lib:
 
 # recorded runs, outside CI
 records: slice-sweep zq-open zq-short apply-midstream crossings whole-crossing apply-skew resistance-mismatch \
-         comparator-mismatch
+         comparator-mismatch comparator-noise model-records
 
 slice-sweep:
 	$(PYTHON) tools/record.py slice_sweep
@@ -71,6 +108,10 @@ resistance-mismatch: core-netlist
 
 comparator-mismatch:
 	$(PYTHON) tools/record.py comparator_mismatch -j $(CORES)
+
+# the comparator's input-referred noise, an estimate from .noise
+comparator-noise:
+	$(PYTHON) tools/record.py comparator_noise
 
 apply-skew:
 	$(PYTHON) tools/record.py apply_skew

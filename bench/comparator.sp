@@ -35,7 +35,7 @@ cmid mid 0 250f
 xsel zq mid inp vss vss vss vss vss vss vss vss vss vss vss vss cal_en_p vdd vss
 + vss vss vss vss vss vss vss vss vss vss vss vss
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6
-+ cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 vdd vss ludvane_replica_drive
++ cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 branch_en vdd vss ludvane_replica_drive
 
 * reference and comparator
 xref vref vref_en vdd_ref vss ludvane_vref

@@ -22,9 +22,9 @@ Xbdn1 dn1 prbs_dn1 vdd 0 sg13g2_buf_4
 Xdp dn dn1 d_main_p d_post_p d_main_n d_post_n vddd 0 ludvane_datapath
 
 * one pre-driver on the main tap of each side, every leg enabled
-Xpdp d_main_p d_post_p 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0
+Xpdp d_main_p d_post_p 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd
 + gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 vddl 0 ludvane_predriver
-Xpdn d_main_n d_post_n 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0
+Xpdn d_main_n d_post_n 0 vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 vdd
 + hp0 hp1 hp2 hp3 hp4 hp5 hp6 hn0 hn1 hn2 hn3 hn4 hn5 hn6 vddl 0 ludvane_predriver
 
 * their slices, each into one twelfth of the line and of the pad load
@@ -130,7 +130,7 @@ set num_threads=1
 save i(vddl) i(vddd) v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(xdp.s0) v(xdp.t0) v(xdp.u0)
 save v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1)
 save v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n)
-save v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(padp) v(padn)
+save v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(xpdp.b3) v(xpdp.b4) v(xpdp.db) v(padp) v(padn)
 save v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
 tran 2p 52.5n 0 10p
 rusage accept traniter trantime
@@ -170,6 +170,6 @@ let padn_fall_ps = 1e12*padn_fall
 print padp_rise_ps padp_fall_ps padn_rise_ps padn_fall_ps
 set wr_vecnames
 set wr_singlescale
-wrdata drive.txt v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(xdp.s0) v(xdp.t0) v(xdp.u0) v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1) v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n) v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(padp) v(padn) v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
+wrdata drive.txt v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(xdp.s0) v(xdp.t0) v(xdp.u0) v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1) v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n) v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(xpdp.b3) v(xpdp.b4) v(xpdp.db) v(padp) v(padn) v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
 .endc
 .end

@@ -44,7 +44,7 @@ def includes(env, top=False):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {env['PDK_ROOT']}/{STDCELLS}",
         f".include {ROOT}/bench/lib/ludvane_pad.spice",
-        ".options num_threads=1 method=gear reltol=1e-4 klu noopiter",
+        ".options num_threads=1 method=gear reltol=1e-4 klu noopiter rshunt=1e12",
     ]
     if top:
         lines[4:4] = [f".include {ROOT}/spice/ludvane_side.spice", f".include {ROOT}/spice/ludvane_top.spice",
@@ -113,7 +113,7 @@ Rzq zq 0 600
 Xrep zq mid {rep} vdd 0 ludvane_replica
 Xrd zq mid inp {numbered('tp', 6)} {numbered('tnb', 6)} enp ennb selm
 + {numbered('ap', 6)} {numbered('anb', 6)}
-+ {rep} {numbered('cp', 6)} {numbered('cnb', 6)} vdd 0 ludvane_replica_drive
++ {rep} {numbered('cp', 6)} {numbered('cnb', 6)} branch_en vdd 0 ludvane_replica_drive
 Xref vref refen vdd 0 ludvane_vref
 Xcmp inp vref clk cmpen cmp_q vdd 0 ludvane_comparator
 Xbout cmp_out cmp_q vdd 0 sg13g2_buf_1

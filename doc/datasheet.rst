@@ -18,8 +18,8 @@ holds a resistor this large: the one-slice sweep lands fast_cold at code 2.6 and
 Every figure below names the run that made it. ``ludvane_core`` (the twelve slices of one pad and the
 replica) is drawn in Magic, and every bench that holds it simulates its extraction with the fingers of
 each leg merged. The other blocks (pre-drivers, data path, replica drive, comparator, divider,
-decoupling) are simulated from their schematics with estimated wire loads. No figure comes from the
-Verilog-A model, which is not written yet.
+decoupling) are simulated from their schematics with estimated wire loads. Figures from the Verilog-A
+model are marked as such and are found only under Behavioural model.
 
 Operating conditions
 --------------------
@@ -326,6 +326,228 @@ ps fall at the pads, 81 mV of droop and 25.2 mW.
 pull-down lines within 55.4 ps, and all twelve within 82.7 ps, so a code change can disturb one
 or two bits of data.
 
+Power
+-----
+
+At typical the whole circuit draws 25.72 mW from its supply over one PRBS7 period at 6 dB with the
+calibration idle (whole bench, sign-off run). The drive bench at typical, with the codes that typical
+trims to (20 and 16) and separate supplies for the taper and the leg gates, splits it as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at typical (mW)
+     - Run
+   * - 24 pre-drivers: tapers and the gated branch
+     - 7.20
+     - drive bench, three supplies, 12 times one pair
+   * - 24 pre-drivers: leg gates into the legs and their wiring
+     - 4.45
+     - the same
+   * - 24 pre-drivers: tap muxes
+     - 0.50
+     - the same
+   * - Data path, with the 48 mux inputs it drives
+     - 1.55
+     - drive bench
+   * - Output stage, pads, line and the rest, by difference
+     - about 12.0
+     - whole bench less the above
+
+The output stage's share is the termination's current at 6 dB (about 9.9 mW from the settled and
+transition levels) plus the charge of each slice's drain node, which the drawn core loads with about 66
+fF of wiring. The pre-drivers' tapers run at a fan-out near 2, which the 40 ps edge at slow_cold needs.
+The 8 and 32-unit legs hang on a branch of the taper that stands still while neither half enables them,
+which is the case over the typical spread of codes (16 to 23), so at typical the tapers only switch the
+load of the legs in use. At slow_hot and slow_cold bit 5 is set and the branch runs (whole bench,
+25.75 mW at slow_cold).
+
+Behavioural model
+-----------------
+
+``model/ludvane_tx.va`` is a Verilog-A model of both pads, compiled by OpenVAF and loaded by ngspice. It
+holds no events: each tap's drive state is its data input over VDD through one pole, and each slice is
+R_s in series with a leg conductance G0 + code x G_lsb that follows a triode law up to a knee voltage,
+so that the large-signal resistance at a few tenths of a volt and the incremental one at VDD/2 differ
+as the FETs do. ``ludvane_half`` is one half of the replica with logic code inputs, for the logic bench.
+
+The model bench fits the parameters at each corner from the transistors (one slice under its
+pre-driver and the replica over all 64 codes, I-V of each half, the drawn core's pad capacitance at 2
+GHz and one side's pad edge), then drives the fitted model with the whole bench's stimulus, pad load,
+line and termination and measures it with the same eye code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - Run
+   * - Model eye height, 6 dB (mV)
+     - 515.4
+     - 454.7
+     - 457.9
+     - 578.3
+     - model bench, model
+   * - Transistor eye height, whole bench (mV)
+     - 505.8
+     - 398.9
+     - 379.7
+     - 574.3
+     - whole bench, extracted core
+   * - Model eye width (UI)
+     - 0.882
+     - 0.857
+     - 0.863
+     - 0.886
+     - model bench, model
+   * - Transistor eye width (UI)
+     - 0.808
+     - 0.655
+     - 0.616
+     - 0.861
+     - whole bench, extracted core
+   * - R_s (ohm)
+     - 406.3
+     - 452.4
+     - 442.2
+     - 365.2
+     - model bench, fitted
+   * - PMOS G0 (mS) / G_lsb (uS) / knee (V)
+     - 3.09 / 149.6 / 0.65
+     - 2.10 / 102.0 / 0.54
+     - 2.67 / 131.4 / 0.48
+     - 4.47 / 213.6 / 0.77
+     - model bench, fitted
+   * - NMOS G0 (mS) / G_lsb (uS) / knee (V)
+     - 3.59 / 176.8 / 0.49
+     - 2.23 / 108.5 / 0.40
+     - 2.86 / 137.9 / 0.33
+     - 4.71 / 225.0 / 0.63
+     - model bench, fitted
+   * - Pole (ps) / pad capacitance (fF)
+     - 49.4 / 204
+     - 55.9 / 161
+     - 63.9 / 166
+     - 42.2 / 244
+     - model bench, fitted
+   * - Smallest code step over the mean, pull-up / pull-down
+     - 0.93 / 0.92
+     - 0.88 / 0.78
+     - 0.89 / 0.73
+     - 0.97 / 0.97
+     - model bench, schematic slice under its pre-driver
+   * - Worst fit error over 64 codes (%)
+     - 0.18
+     - 1.12
+     - 1.78
+     - 0.28
+     - model bench
+   * - Long eye, 2,032 bits at 6 dB (mV / UI)
+     - 514.9 / 0.882
+     - 454.2 / 0.857
+     - 457.6 / 0.863
+     - 577.9 / 0.886
+     - make model-records, model
+   * - Long eye, 2,032 bits at 0 dB (mV / UI)
+     - 408.6 / 0.704
+     - 361.4 / 0.664
+     - 355.0 / 0.664
+     - 463.6 / 0.714
+     - make model-records, model
+
+The goal of the specification holds the model's eye height within 15% of the transistors' at typical:
+the sign-off run gives 515.4 mV against 505.8 mV, a ratio of 1.019.
+The model is optimistic at the slow corners because it has no package, no supply droop and no
+data-dependent delay of the pre-drivers. ``make model-records`` runs the model over 16 PRBS7 periods
+(2,032 bits) at 6 dB and at 0 dB at every corner (``records/model_prbs_6db.txt`` and
+``records/model_prbs_0db.txt``), and compares its halves with the transistor sweeps over all 64 codes
+(``records/model_sweep.txt``).
+
+Calibration logic
+-----------------
+
+``rtl/ludvane_ctrl.sv`` and ``rtl/ludvane_cal.sv`` hold the setting decode and the search. They run
+inside the whole bench through d_cosim, and three checks of their own cover them:
+
+- The logic bench runs the compiled RTL through d_cosim against the model's replica (``ludvane_half``
+  at the fitted parameters of each corner, ``records/model_parameters.toml``) and a behavioural
+  comparator. At each corner it checks the final codes against the codes that the model's own
+  resistances call for, ``cal_done`` within 32 cycles, ``cal_err`` with zq open and shorted and with the
+  comparator stuck at either level (previous codes kept, ``cal_done`` still raised), a valid code 0 in
+  each half, two calibrations in a row, a request during a search, and the post-tap selects of all four
+  settings. Every case matched at every corner, with 21 cycles from
+  request to ``cal_done``: ``logic.failures`` is 0 (the model's codes at 600 ohm are 19 / 15, 55 / 54, 36 / 38
+  and 3 / 3).
+- An Icarus testbench checks every output of ``ludvane_ctrl`` for X or Z while reset is held, after its
+  release, and after a reset in the middle of the NMOS search: ``logic.reset_unknown_outputs`` is 0.
+- ``bench/flow.py`` runs the kit's stock OpenROAD flow on ``ludvane_ctrl`` for ihp-sg13g2 at 100 MHz,
+  with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5% early and late
+  derate: 229 cells on a die of 18,070 um2, worst setup slack 0.227 ns (slow
+  corner), worst hold slack 0.074 ns (fast corner) and no routing violation.
+
+The constraints (``flow/ludvane_ctrl.sdc``) assume that ``cmp_out`` changes only after a falling edge
+of ``cal_clk``, within 2.0 ns of it, because the comparator is strobed while the clock is low and its
+latch holds the decision. ``cal_req``, ``rst_n`` and ``deemph`` are asynchronous or static and are only
+bounded to 2 ns from their ports. Every code and enable to the analog blocks must settle within 1.5 ns
+of the rising edge, which leaves the replica and divider 3.5 ns before the strobe, and each output drives
+one kit buffer cell and an assumed 20 fF of wire. No simulation confirms the replica's settling in 3.5
+ns, because the whole bench drives the analog blocks through 10 ps bridges.
+
+Comparator noise
+----------------
+
+The comparator's input-referred noise is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in a transient. ``make comparator-noise`` (``records/comparator_noise.txt``)
+runs .noise on a copy of the input pair and tail biased as at the start of evaluation and fed by the
+real zq network, selector and divider, and integrates the density up to 1/(2 t_int), where t_int is the
+real comparator's time from the strobe to its latch's trip in a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Integration time (ps)
+     - Density at 1 MHz (nV/sqrt(Hz))
+     - Noise, rms (uV)
+     - One LSB at zq (mV)
+   * - typical
+     - 213
+     - 13.3
+     - 334
+     - 2.89
+   * - slow_hot
+     - 401
+     - 16.1
+     - 386
+     - 1.02
+   * - slow_cold
+     - 429
+     - 11.7
+     - 234
+     - 1.48
+   * - fast_cold
+     - 114
+     - 15.0
+     - 298
+     - 6.34
+
+The window ends when the latch's PMOS pair switches on. A check of the comparator's sensitivity to short
+input pulses, made outside the project, gave shorter effective windows, so these figures probably read
+about 15% low. The pull-down search, the latch and mismatch are not covered.
+
+The noise is a quarter of the offset's sigma or less, and at most 0.38 of one code step at zq, so it can
+move a decision only when the search's last compare falls within about 1 mV of the threshold.
+
+Stability and start-up
+----------------------
+
+The IP has no feedback amplifier and no self-biased block: the comparator is clocked, the divider is
+passive and every other block is a logic gate or a resistor. No stability or start-up row applies.
+
 Calibration timing
 ------------------
 
@@ -337,9 +559,13 @@ comparator are powered only during the search, and their nodes are tied to vss w
 What is not covered yet
 -----------------------
 
-- The Verilog-A model, the logic's own sign-off bench and reset test, and the OpenROAD flow of the logic
-  do not exist.
 - Only the output core is drawn. The pre-drivers, data path, replica drive, comparator, divider and
   decoupling are simulated from their schematics.
-- The whole bench took 1400 CPU seconds at its slowest corner (fast_cold) in a run that shared the
-  machine with recorded runs, above the 20 CPU minutes planned a corner.
+- The apply-midstream, zq-open, zq-short, apply-skew and crossing records were made before the
+  pre-drivers gained the gated branch and ``branch_en``, and were not repeated. No run sets bit 3 or bit
+  5 in one half alone.
+- The comparator's noise is an estimate from .noise at its operating point, because ngspice has no
+  periodic noise analysis.
+- No simulation confirms that the replica settles within the 3.5 ns that the logic's constraints leave
+  it, because the whole bench drives the analog blocks through 10 ps bridges.
+- @cpu_note@

@@ -223,3 +223,42 @@ and its return loss, levels, pad I-V and eye were measured apart from the projec
      - Every size comment in the data path, pre-driver, replica drive, comparator and divider now gives
        what the drive and comparator benches show.
      - Read against the drive and comparator benches at slow_cold.
+
+Gated pre-driver branch
+-----------------------
+
+The 8 and 32-unit legs moved to a taper branch that stands still while no half enables them, to bring
+the power at typical under the specification's 26 mW (see the design failures note). The change was
+read once more for the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - An enable that follows one half only (for instance cp5 alone) leaves the other half's 32-unit
+       leg enabled by its code but deaf to the data, so that leg holds one state whatever the data.
+     - serious
+     - ``branch_en`` is the OR of cp3, cp5 and the complements of cnb3 and cnb5, taken in the replica
+       drive from the same lines that the leg gates use.
+     - The whole bench at slow_hot (codes 55 and 54) and slow_cold (36 and 38), where bit 5 is set in
+       both halves. No run sets bit 3 or bit 5 in one half alone.
+   * - G2
+     - At an Apply edge that sets bit 3 or bit 5, the branch starts after the code lines, and the leg
+       that the new code enables is held on the pull-up side until it does.
+     - minor
+     - ``branch_en`` leaves the line drivers' first stage through a NAND4 and two inverters, so it
+       follows the code lines within about two gate delays.
+     - Not run. The apply-midstream record predates the branch.
+   * - G3
+     - The branch's NAND2 delays the 8 and 32-unit legs against the others, which skews the pad's edge
+       and its common mode.
+     - moderate
+     - The NAND2's enable NMOS is twice the data NMOS, and the branch's stages carry the main path's
+       8% rise-fall skew, tuned on the drive bench's common mode.
+     - Drive bench at every corner (every leg on): worst edge and jitter rows.

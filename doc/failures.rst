@@ -140,8 +140,25 @@ Leg gates slowed by the drawn core's wiring
 
 Power above the specification's 26 mW
    The first cut drew 20.4 mW at typical on the schematic. The 40 ps edges at slow_cold, the drawn
-   core's gate wiring and the larger leg gates raised the pre-drivers' share: the whole circuit drew
-   26.37 mW before the NOR2 resize and draws more after it (see the results table). The output stage
-   draws about 9.9 mW at 6 dB and cannot shrink. The pre-drivers' taper runs at a fan-out near 2 to hold
-   40 ps at slow_cold, so it roughly doubles the leg gates' own switching power. The row stays pending;
-   a taper at a larger fan-out with faster leg gates is the next step, and it was not tried yet.
+   core's gate wiring and the larger leg gates raised the pre-drivers' share, and the sign-off run before
+   this fix gave 29.69 mW. A drive bench with three supplies (codes 20 and 16, typical) split one side
+   pair of pre-drivers' 1.33 mW into 0.92 mW for the taper, 0.37 mW for the leg gates and 0.04 mW for the
+   mux. The taper charged the data inputs of all 14 leg gates, although at typical more than half of that
+   input load sits on disabled legs. Four changes were simulated, each on the drive bench at typical
+   codes for power and at slow_cold with every leg on for the edge rows:
+
+   - A taper of three inverters at a fan-out near 3.3: 1.18 mW a pair (about 27.8 mW in the whole
+     circuit), but 58.3 ps at slow_cold and 43.8 ps at typical against the 40 ps edge row.
+   - The same with every leg gate and taper stage at 0.7 times: 0.94 mW a pair (about 24.9 mW), but
+     59.1 ps and 5.95 ps of jitter at slow_cold.
+   - A branch after y2, gated by a NAND2, that drives the 32-unit legs alone and stands still when no
+     half enables them: 1.08 mW a pair (about 26.6 mW), edges within 2.5 ps of the limit.
+   - The same branch after y3 for the 8 and 32-unit legs: 1.04 mW a pair (about 26.2 mW).
+
+   The fix keeps the fan-out near 2 and puts the 8 and 32-unit legs on the branch after y2, enabled by
+   branch_en from the replica drive when either half sets bit 3 or bit 5. Bit 3 and bit 5 are clear at
+   typical for codes 16 to 23, so the branch stands still over the typical spread. The drive bench gives
+   1.00 mW a pair at typical codes and a worst edge of 39.8 ps at slow_cold with every leg on, and the
+   whole circuit at typical (schematic pre-drivers, extracted core) drew 25.63 mW. The margin is thin,
+   and the output stage (about 12 mW with the core's drain wiring) and the data path (1.55 mW) were not
+   changed.

@@ -2,8 +2,8 @@
 .subckt ludvane_replica_drive zq mid cmp_inp trial_p0 trial_p1 trial_p2 trial_p3 trial_p4 trial_p5 trial_nb0 trial_nb1 trial_nb2 trial_nb3 trial_nb4 trial_nb5
 + cal_en_p cal_en_nb sel_mid applied_p0 applied_p1 applied_p2 applied_p3 applied_p4 applied_p5 applied_nb0 applied_nb1 applied_nb2 applied_nb3 applied_nb4
 + applied_nb5 rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5
-+ rn6 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 vdd
-+ vss
++ rn6 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 branch_en
++ vdd vss
 
 * replica pull-up gates
 * The pre-driver's NAND2 sizes, with cal_en_p in place of the data, so the replica legs see the
@@ -167,6 +167,24 @@ XDp3P vdd applied_p3 vdd vdd sg13_lv_pmos w=7.87u l=0.13u ng=4  ; 7.20 um of fir
 XDp3N vss applied_p3 vss vss sg13_lv_nmos w=3.93u l=0.13u ng=2
 XDp4P vdd applied_p4 vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=3  ; 11.20 um of first stage, brought to 19.0 um
 XDp4N vss applied_p4 vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1
+
+* branch enable
+* High when either half enables its 8 or 32-unit leg (cp3, cp5, or cnb3, cnb5 low). The NAND4 reads the
+* line drivers' inner stages, which hold the complements of cp3 and cp5. It is static between Apply
+* edges, and the buffer drives 24 pre-drivers' branch NAND2 (about 100 um of gate) and 60 fF of wire.
+XEN1P ben_b cp3_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN2P ben_b cp5_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN3P ben_b cnb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN4P ben_b cnb5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN1N ben_b cp3_i ben1 vss sg13_lv_nmos w=0.60u l=0.13u
+XEN2N ben1 cp5_i ben2 vss sg13_lv_nmos w=0.60u l=0.13u
+XEN3N ben2 cnb3 ben3 vss sg13_lv_nmos w=0.60u l=0.13u
+XEN4N ben3 cnb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
+XEB1P ben_i ben_b vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
+XEB1N ben_i ben_b vss vss sg13_lv_nmos w=0.50u l=0.13u
+XEB2P branch_en ben_i vdd vdd sg13_lv_pmos w=8.00u l=0.13u ng=8
+XEB2N branch_en ben_i vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4
+Cwen branch_en vss 60f
 
 * estimated wire load of the code lines
 Cwp0 cp0 vss 60f

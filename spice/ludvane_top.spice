@@ -48,12 +48,12 @@ Xdp dn dn1 d_main_p d_post_p d_main_n d_post_n vdd vss ludvane_datapath
 
 * padp side, with the working replica
 Xsidep padp zq mid d_main_p d_post_p ps0 ps1 ps2 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5
-+ rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6 vdd vss ludvane_side
++ branch_en rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6 vdd vss ludvane_side
 
 * padn side
 * Its replica is a dummy that keeps the two cores identical, held off with zq and mid grounded.
 Xsiden padn vss vss d_main_n d_post_n ps0 ps1 ps2 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5
-+ vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vdd vss ludvane_side
++ branch_en vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss vss vss vdd vss ludvane_side
 
 * supply decoupling
 Xdecap vdd vss ludvane_decap
@@ -61,7 +61,7 @@ Xdecap vdd vss ludvane_decap
 * calibration
 Xrd zq mid inp tp0 tp1 tp2 tp3 tp4 tp5 tnb0 tnb1 tnb2 tnb3 tnb4 tnb5 enp ennb selm
 + ap0 ap1 ap2 ap3 ap4 ap5 anb0 anb1 anb2 anb3 anb4 anb5
-+ rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 vdd vss ludvane_replica_drive
++ rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6 cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 branch_en vdd vss ludvane_replica_drive
 Xref vref refen vdd vss ludvane_vref
 Xcmp inp vref clk cmpen decision vdd vss ludvane_comparator
 .ends ludvane_top

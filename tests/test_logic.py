@@ -50,4 +50,4 @@ def test_logic_bench(tmp_path):
     cycles = [int(count) for count in re.findall(r"cal_req to cal_done: (\d+) cycles", log)]
     assert cycles, "no cycle count in the testbench log"
     assert max(cycles) <= 32
-    assert "logic.reset_unknown_outputs = 0" in log
+    assert "unknown output bits after reset: 0" in log

@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -32,6 +33,10 @@ RUNS["resistance_mismatch"] = (RECORDS, "resistance", "trimmed resistance over 2
                                "comparator, replica and slices", [], ["typical", "fast_cold"], 200)
 RUNS["comparator_mismatch"] = (RECORDS, "comparator", "comparator offset over 200 fixed-seed mismatch samples", [],
                                ["typical"], 200)
+RUNS["comparator_noise"] = (RECORDS, "comparator_noise", "comparator input-referred noise, an estimate: .noise on a "
+                            "copy of the input pair and tail at the start of evaluation, fed by the real zq network, "
+                            "selector and divider, integrated up to 1/(2 t_int) of the real comparator", [],
+                            ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
 # figures summarised over the samples of a mismatch run
 STATISTICS = {"resistance_mismatch": ["pullup_ohm", "pulldown_ohm", "code_p", "code_n"],
               "comparator_mismatch": ["offset_mv"]}
@@ -45,12 +50,28 @@ for bench in ("slice_sweep", "comparator", "resistance", "levels", "drive"):
                                  CROSSING_CORNERS, 0)
 
 
+# the Verilog-A model, fitted at each corner by its own bench
+MODEL_CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
+RUNS["model_prbs_6db"] = (RECORDS, "model_prbs_6db", "the model, 16 PRBS7 periods (2032 bits) at 6 dB through the line: "
+                          "eye height and width", [], MODEL_CORNERS, 0)
+RUNS["model_prbs_0db"] = (RECORDS, "model_prbs_0db", "the model, 16 PRBS7 periods (2032 bits) at 0 dB through the line: "
+                          "eye height and width", [], MODEL_CORNERS, 0)
+RUNS["model_sweep"] = (RECORDS, "model_sweep", "the model's replica halves over all 64 codes, with and without the half "
+                       "unit, against the transistor sweeps of the slice and the replica at VDD/2: worst and RMS error",
+                       [], MODEL_CORNERS, 0)
+RUNS["model_parameters"] = (RECORDS, "model", "the model's parameters as its bench fits them at each corner, also "
+                            "written to records/model_parameters.toml", [], MODEL_CORNERS, 0)
+
 # figures that signoff's one-line summary leaves off, read from the run's own log
 SUMMARY = {"apply_skew": ("run.log", ["skew_p_ps", "skew_n_ps", "skew_ps"]),
            "crossing_drive": ("post.log", ["edge_ps", "jitter_ps", "jitter_both_ps"]),
            "whole_crossing": ("post.log", ["eye_height_mv", "eye_width_ui", "cm_ripple_mv", "pad_rise_ps",
                                            "pad_fall_ps", "supply_droop_mv", "devices", "accepted_timepoints",
                                            "cpu_seconds"])}
+SUMMARY.update({name: ("command.log", ["eye_height_mv", "eye_width_ui", "code_p", "code_n", "cpu_seconds"])
+                for name in ("model_prbs_6db", "model_prbs_0db")})
+SUMMARY["model_sweep"] = ("command.log", ["pullup_worst_pct", "pullup_rms_pct", "pulldown_worst_pct",
+                                          "pulldown_rms_pct"])
 
 
 def summary(log, corner, figures):
@@ -94,6 +115,27 @@ def sample_statistics(folder, corner, figures):
     return lines
 
 
+def model_parameters(corners):
+    """the fitted parameters that each corner's run kept, as one TOML file for the benches that use the model"""
+    limits = tomllib.loads((ROOT / "signoff/ludvane.limits.toml").read_text())
+    conditions = {corner["name"]: corner for corner in limits["corner"]}
+    lines = [f"# Made by `python3 tools/record.py model_parameters` on {datetime.date.today()}: the Verilog-A model's "
+             "parameters as the model",
+             "# bench fitted them to the transistors at each corner. Units are the model's own (ohm, S, V, s, F).",
+             "# code_p and code_n are the codes that the search reaches on the transistor sweeps of the replica."]
+    for corner in corners:
+        kept = ROOT / "build" / "records" / "model_parameters" / corner / "model_parameters.txt"
+        if not kept.exists():
+            raise SystemExit(f"record: {kept} is missing, so {corner} gave no parameters")
+        found = re.findall(r"^(\w+) = (\S+)$", kept.read_text(), re.M)
+        if not found:
+            raise SystemExit(f"record: {kept} holds no parameters")
+        lines += ["", f"[{corner}]", f"process = \"{conditions[corner]['process']}\"",
+                  f"vdd = {conditions[corner]['vdd']}", f"temp = {conditions[corner]['temp']}"]
+        lines += [f"{name} = {int(value) if name.startswith('code') else float(value)!r}" for name, value in found]
+    (ROOT / "records" / "model_parameters.toml").write_text("\n".join(lines) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description="run a recorded bench and keep what it prints")
     parser.add_argument("run", choices=sorted(RUNS))
@@ -132,6 +174,8 @@ def main():
             lines += sample_statistics(folder, corner, STATISTICS[options.run]) + [""]
             print("\n".join(lines[lines.index(f"{corner}:") + 3:]), flush=True)
     (ROOT / "records" / f"{options.run}.txt").write_text("\n".join(lines))
+    if options.run == "model_parameters" and not failed:
+        model_parameters(options.corners or corners)
     return 1 if failed else 0
 
 

@@ -18,6 +18,7 @@ module ludvane_logic_tb;
   int passed = 0;
   int failed = 0;
   int unknown_after_reset = 0;
+  int unknown_in_search = 0;
   int worst_cycles = 0;
 
   // Replica and comparator model
@@ -203,8 +204,13 @@ module ludvane_logic_tb;
     unknown_after_reset = unknown_bits();
     check("reset values before the first clock edge", at_reset_values());
 
+    // Hold reset across a clock edge
+    #14;
+    unknown_after_reset += unknown_bits();
+    check("reset values held across a clock edge", at_reset_values());
+
     // Release reset between edges
-    #19 rst_n = 1'b1;
+    #5 rst_n = 1'b1;
     repeat (3) @(posedge cal_clk);
     #1;
     unknown_after_reset += unknown_bits();
@@ -272,19 +278,26 @@ module ludvane_logic_tb;
     @(posedge cal_clk);
     #3 cal_req = 1'b1;
     repeat (15) @(posedge cal_clk);
-    #4 rst_n = 1'b0;
+    #1 check("search running before the reset", sel_mid === 1'b1 && cmp_en === 1'b1);
+    #3 rst_n = 1'b0;
     #1;
+    unknown_in_search = unknown_bits();
     check("reset during a search", at_reset_values());
     cal_req = 1'b0;
-    #12 rst_n = 1'b1;
+    #6;
+    unknown_in_search += unknown_bits();
+    check("reset values held across a clock edge in a search", at_reset_values());
+    #6 rst_n = 1'b1;
     repeat (3) @(posedge cal_clk);
     #1;
+    unknown_in_search += unknown_bits();
+    check("no unknown output after reset during a search", unknown_in_search == 0);
     check("idle after reset during a search", at_reset_values());
+    unknown_after_reset += unknown_in_search;
     calibrate("after reset", 0, 1'b0, 6'd40, 6'd40);
 
     $display("longest cal_req to cal_done: %0d cycles (limit %0d)", worst_cycles, CYCLE_LIMIT);
-    $display("logic.failures = %0d", failed);
-    $display("logic.reset_unknown_outputs = %0d", unknown_after_reset);
+    $display("unknown output bits after reset: %0d", unknown_after_reset);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

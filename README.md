@@ -117,6 +117,10 @@ Other targets:
 |---|---|
 | `make rtl` | compiles the calibration logic for d_cosim (`build/rtl/ludvane_cosim.vvp`) |
 | `make rtl-synth` | synthesises the logic with Yosys and fails on any latch |
+| `make logic` | the logic's own bench: the Icarus reset test, then the logic through d_cosim against the replica model at every corner |
+| `make flow` | the kit's OpenROAD flow on the logic (`build/flow`), with its slack and route violations |
+| `make model` | compiles the Verilog-A model with OpenVAF (`build/model/ludvane_tx.osdi`) |
+| `make model-records` | the model's parameters, long PRBS7 eyes at 6 and 0 dB and full code sweeps at every corner, kept in `records/` |
 | `make core-layout` | draws the output core in Magic (`build/layout/ludvane_core.gds`) |
 | `make core-netlist` | extracts the core and merges each leg's fingers (`build/layout/ludvane_core.spice`) |
 | `make core-signoff` | DRC, LVS, extraction and pad capacitance of the core |
@@ -127,6 +131,7 @@ Other targets:
 | `make whole-crossing` | the whole circuit at fast and hot at 1.08 V, kept in `records/` |
 | `make resistance-mismatch` | the trim search over 200 mismatch samples at typical and fast_cold |
 | `make comparator-mismatch` | the comparator's offset over 200 mismatch samples |
+| `make comparator-noise` | an estimate of the comparator's input-referred noise from .noise, kept in `records/` |
 | `make apply-skew` | the spread of the twelve applied-code lines at a code change |
 | `make zq-open`, `make zq-short` | the whole circuit with zq open or shorted, kept in `records/` |
 | `make apply-midstream` | the whole circuit with data running through the apply edge, kept in `records/` |
@@ -178,6 +183,8 @@ still too strong. On an error `cal_err` rises, the previous codes stay, and `cal
 | `spice/` | one subcircuit a file: the IP's circuits |
 | `layout/` | the Magic script of the output core, its extraction script and the finger merge |
 | `rtl/` | calibration logic, and the wrapper that d_cosim runs |
+| `model/` | the Verilog-A model of the driver and of one replica half |
+| `flow/` | the OpenROAD flow's configuration and constraints for the logic |
 | `bench/` | benches (ngspice decks and Python commands that write decks), and bench fixtures in `bench/lib/` |
 | `measure/` | resistance, return loss and eye measurements, used by the benches |
 | `tests/` | tests of the measurements, fixtures and logic; test inputs in `tests/cases/` |
