@@ -646,7 +646,13 @@ def run_corner(corner, vdd, temp, osdi, parameters, searched, workdir):
     include = LOGIC_INCLUDE.read_text()
     if "$ROOT/build/rtl/ludvane_cosim.vvp" not in include:
         raise lb.BenchError(f"{BENCH}: {LOGIC_INCLUDE.relative_to(ROOT)} no longer names the compiled logic")
-    (workdir / "ludvane_logic.spice").write_text(include.replace("$ROOT", str(ROOT)))
+    # ngspice lowercases a model card's strings, so the compiled logic is linked into the run folder and
+    # named there without its path, which may hold capitals
+    image = workdir / COSIM_IMAGE.name
+    image.unlink(missing_ok=True)
+    image.symlink_to(COSIM_IMAGE)
+    (workdir / "ludvane_logic.spice").write_text(
+        include.replace("$ROOT/build/rtl/ludvane_cosim.vvp", COSIM_IMAGE.name).replace("$ROOT", str(ROOT)))
     stop = cases[-1]["request"] + WINDOW + 2 * PERIOD
     say(f"{BENCH} {corner}: running the logic through d_cosim against the replica model")
     run_ngspice(cosim_deck(corner, vdd, temp, osdi, parameters, cases, stop), "cosim", workdir)
