@@ -56,10 +56,11 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-All figures in this table are from one ``signoff run signoff/ludvane.toml`` of this revision, with the
-extracted core. The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail
-(two pins of 1 nH and 0.1 ohm each, assumed values, not a vendor's model), so every eye figure includes
-the on-die supply's droop.
+All figures in this table are from the ``signoff run signoff/ludvane.toml`` that continuous integration
+made on a clean clone of this revision, with the extracted core (the logic bench's later fix changed no
+circuit). The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail (two
+pins of 1 nH and 0.1 ohm each, assumed values, not a vendor's model), so every eye figure includes the
+on-die supply's droop. Model rows come from the Verilog-A model, fitted at the corner.
 
 .. list-table::
    :header-rows: 1
@@ -70,40 +71,46 @@ the on-die supply's droop.
      - slow_cold
      - fast_cold
      - Limit
+     - Worst margin
      - Bench
-   * - Pull-up after trim (ohm)
+   * - Pull-up after trim, every setting (ohm)
      - 49.76
      - 49.92
      - 49.94
      - 49.64
      - 45 to 55
+     - 4.64 ohm
      - resistance
-   * - Pull-down after trim (ohm)
+   * - Pull-down after trim, every setting (ohm)
      - 49.89
      - 49.93
      - 49.91
      - 49.55
      - 45 to 55
+     - 4.55 ohm
      - resistance
    * - Pull-up, 10 mismatch samples (ohm)
-     - 49.77 to 50.35
-     - 49.61 to 50.60
-     - 49.51 to 50.59
-     - 49.59 to 50.70
+     - 49.78 to 50.36
+     - 49.78 to 50.57
+     - 49.72 to 50.59
+     - 49.64 to 50.74
      - 45 to 55
+     - 4.26 ohm
      - resistance
    * - Pull-down, 10 mismatch samples (ohm)
-     - 49.37 to 50.56
-     - 49.77 to 50.43
-     - 49.68 to 50.33
-     - 49.52 to 50.64
+     - 49.51 to 50.63
+     - 49.72 to 50.55
+     - 49.62 to 50.63
+     - 49.51 to 50.83
      - 45 to 55
+     - 4.17 ohm
      - resistance
    * - Codes found by the bench search, PMOS / NMOS
      - 20 / 16
      - 55 / 54
      - 36 / 38
      - 3 / 3
+     -
      -
      - resistance
    * - Error at the reset code 32 (%)
@@ -112,6 +119,7 @@ the on-die supply's droop.
      - +3.8
      - -23.6
      - reported
+     -
      - resistance
    * - Differential return loss to 2 GHz, worst setting (dB)
      - 16.02
@@ -119,6 +127,7 @@ the on-die supply's droop.
      - 16.31
      - 15.44
      - at least 10
+     - 5.4 dB
      - return_loss
    * - Main-only swing at 1.08 V (mVppd)
      - 1112
@@ -126,27 +135,31 @@ the on-die supply's droop.
      - 1110
      - 1121
      - at least 800
+     - 304.0 mV
      - levels
-   * - De-emphasis at 6 dB, less nominal (dB)
+   * - De-emphasis less nominal, worst setting (dB)
      - -0.20
      - -0.11
      - -0.19
      - -0.26
      - within 1
+     - 0.74 dB
      - levels
    * - Worst data-node edge, 20 to 80% (ps)
-     - 30.9
-     - 44.5
-     - 39.6
-     - 22.0
+     - 31.1
+     - 44.9
+     - 39.8
+     - 22.1
      - 40 (60 at slow_hot)
+     - 0.20 ps
      - drive
    * - Data-dependent jitter, one edge direction (ps)
-     - 0.93
-     - 2.09
-     - 1.56
-     - 0.24
+     - 0.77
+     - 2.57
+     - 1.86
+     - 0.22
      - at most 5
+     - 2.4 ps
      - drive
    * - Calibration cycles
      - 21
@@ -154,12 +167,14 @@ the on-die supply's droop.
      - 21
      - 21
      - at most 32
+     - 11 cycles
      - whole
    * - Codes applied by the logic, PMOS / NMOS
      - 20 / 16
      - 55 / 54
      - 36 / 38
      - 3 / 3
+     -
      -
      - whole
    * - Read back at the applied codes, pull-up / pull-down (ohm)
@@ -168,62 +183,102 @@ the on-die supply's droop.
      - 49.96 / 49.94
      - 49.66 / 49.57
      - 45 to 55
+     - 4.57 ohm
      - whole
    * - Eye height at the far end, 6 dB (mV)
-     - 496
-     - 398
+     - 506
+     - 399
      - 380
-     - 569
+     - 574
      - at least 150
+     - 230.0 mV
      - whole
    * - Eye width at a 0 V threshold (UI)
-     - 0.778
-     - 0.659
-     - 0.622
-     - 0.840
+     - 0.807
+     - 0.655
+     - 0.616
+     - 0.861
      - at least 0.6, stretch 0.7
+     - 0.016 UI
      - whole
    * - Pads' common-mode ripple (mV p-p)
-     - 53
-     - 48
-     - 58
-     - 51
+     - 45.8
+     - 38.5
+     - 41.6
+     - 49.0
      - at most 50
+     - 1.0 mV
      - whole
    * - Pad rise / fall, 20 to 80% (ps)
-     - 36.8 / 42.6
-     - 39.4 / 42.5
-     - 40.3 / 47.3
-     - 39.6 / 38.6
+     - 37.5 / 41.0
+     - 40.3 / 41.2
+     - 41.0 / 45.9
+     - 37.4 / 37.7
      - at most 60
+     - 14.1 ps
      - whole
    * - On-die supply droop (mV p-p)
-     - 88
+     - 66
      - 84
-     - 71
-     - 106
+     - 72
+     - 76
      - at most 120
+     - 36.0 mV
      - whole
    * - vref / mid after Apply (mV)
-     - 3.5 / 4.7
+     - 2.6 / 3.8
      - 7.7 / 5.3
-     - 5.7 / 5.0
-     - 0.7 / 3.4
+     - 5.8 / 5.0
+     - 0.4 / 2.6
      - at most 50
+     - 42.3 mV
      - whole
    * - Supply power, calibration idle (mW)
-     - 29.69
-     - 27.69
-     - 25.44
-     - 34.61
+     - 25.72
+     - 28.00
+     - 25.75
+     - 29.64
      - at most 26 at typical
+     - 0.28 mW
      - whole
+   * - Whole bench devices / CPU seconds
+     - 3365 / 1279
+     - 3365 / 1080
+     - 3365 / 1162
+     - 3365 / 1384
+     -
+     -
+     - whole
+   * - Model: smallest code step over the mean, pull-up / pull-down
+     - 0.93 / 0.92
+     - 0.88 / 0.78
+     - 0.89 / 0.73
+     - 0.97 / 0.97
+     - at least 0.5
+     - 0.23
+     - model
+   * - Model: worst fit error over 64 codes (%)
+     - 0.18
+     - 1.12
+     - 1.78
+     - 0.28
+     - at most 5
+     - 3.2 %
+     - model
+   * - Model: eye height, 6 dB (mV)
+     - 515.4
+     - 454.7
+     - 457.9
+     - 578.3
+     - within 15% of the transistors at typical
+     -
+     - model
 
-The power row is not met: the specification's 26 mW is exceeded by 3.69 mW (14%) at typical. The pads'
-common-mode ripple is above its 50 mV bound at typical, slow_cold, fast_cold. Both stand in
-``signoff/pending``, and the design failures note gives their causes.
+Every row is met. The thinnest margins are the power at typical (0.28 mW), the eye width at slow_cold
+(0.016 UI), the common-mode ripple at fast_cold (1.0 mV) and the worst data-node edge at slow_cold (0.2
+ps). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 
-The comparator's offset sigma is 1.17 mV over 20 typical samples in the sign-off run, and 1.41 mV over
+The comparator's offset sigma is 1.67 mV over 20 typical samples in the sign-off run, and 1.41 mV over
 200 fixed-seed samples (``make comparator-mismatch``, ``records/comparator_mismatch.txt``, mean 0.10 mV,
 worst 4.18 mV). The comparator bench gives a decision in 0.6 to 1.7 ns over the corners and crossings,
 and draws about 1.1 mA with the divider while a calibration runs.
@@ -307,7 +362,23 @@ Eye
 
 .. image:: eye_typical.png
 
-The plot is the whole bench at typical in the sign-off run, extracted core behind the package.
+.. image:: eye_slow_cold.png
+
+The plots are the whole bench at typical and at slow_cold, the corner of the narrowest eye, in the
+sign-off run, extracted core behind the package.
+
+.. image:: return_loss.png
+
+The differential return loss of the worst setting at each corner (return_loss bench, extracted core).
+
+.. image:: code_sweep.png
+
+One slice's resistance over the code under its pre-driver (schematic slice, lines) and the Verilog-A
+model's halves (dots), from ``make model-records``.
+
+.. image:: model_eye.png
+
+The model's eye over 2,032 bits at 6 dB at typical (``make model-records``, Verilog-A model).
 
 Crossings and code changes
 --------------------------
@@ -568,4 +639,7 @@ What is not covered yet
   periodic noise analysis.
 - No simulation confirms that the replica settles within the 3.5 ns that the logic's constraints leave
   it, because the whole bench drives the analog blocks through 10 ps bridges.
-- @cpu_note@
+- CI's total CPU time on the first clean-clone run of this revision was 181.6 minutes, over the 180
+  minutes allowed, because the logic bench could not open the compiled logic under a path with capitals
+  and ran until its time-out. The whole bench took 1080 to 1384 CPU seconds a corner with 3365 devices,
+  above the 20 CPU minutes planned at typical and fast_cold.

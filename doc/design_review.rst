@@ -70,7 +70,8 @@ First review
      - serious
      - ``cal_err`` on a code of 63, or on code 0 when the check compare says the replica is still too
        strong; old codes kept, ``cal_done`` still rises.
-     - Logic test cases with the comparator stuck either way; ``make zq-open`` and ``make zq-short``
+     - The logic bench's cases with zq open and shorted and with the comparator stuck either way, at
+       the model's parameters of every corner (row ``logic_bench``); ``make zq-open`` and ``make zq-short``
        (recorded at typical: ``cal_err`` rises, the codes stay at 32, ``cal_done`` rises after 21
        cycles).
    * - D8

@@ -159,6 +159,19 @@ Power above the specification's 26 mW
    branch_en from the replica drive when either half sets bit 3 or bit 5. Bit 3 and bit 5 are clear at
    typical for codes 16 to 23, so the branch stands still over the typical spread. The drive bench gives
    1.00 mW a pair at typical codes and a worst edge of 39.8 ps at slow_cold with every leg on, and the
-   whole circuit at typical (schematic pre-drivers, extracted core) drew 25.63 mW. The margin is thin,
+   whole circuit at typical (schematic pre-drivers, extracted core) draws 25.72 mW in the sign-off run. The margin is thin,
    and the output stage (about 12 mW with the core's drain wiring) and the data path (1.55 mW) were not
    changed.
+
+Forced-pad points stalled after the gated branch
+   With the branch in every pre-driver, the resistance bench's forced-pad operating point failed at
+   slow_cold (gmin and source stepping both failed), and 17 of 40 mismatch runs were still in gmin
+   stepping after 20 minutes. The decks built by ``bench/ludvane_bench.py`` now carry rshunt=1e12, as the
+   whole and drive benches already did, and each run again takes a minute or two. 1 Tohm to ground moves
+   no resistance figure.
+
+Logic bench blind in a clean clone
+   ngspice lowercases the strings of a model card, so d_cosim looked for the compiled logic under a
+   lowercased path, found nothing, ran with no ports and never raised ``cal_done``. In the working tree
+   the path had no capitals and the bench passed; in CI's clone it had, and the bench ran to its time-out.
+   The bench now links the compiled logic into its run folder and names it there without a path.

@@ -26,7 +26,7 @@ ngspice's d_cosim.
                                              |  ludvane_core:      |
                                              |  12 slices, replica |
                                              +---------^-----------+
-                            cp, cnb (applied codes)    | rp, rn (trial codes)
+                  cp, cnb (applied codes), branch_en   | rp, rn (trial codes)
      +--------------------+  zq/mid  +-----------------+-----+
      | ludvane_comparator |<---------| ludvane_replica_drive |<-- 600 ohm on zq
      |  + ludvane_vref    |          +-----------^-----------+
@@ -37,62 +37,71 @@ ngspice's d_cosim.
 
      ludvane_decap across vdd and vss: MIM and MOS direct, and a bank behind 1.5 ohm that damps the
      package's resonance
+     branch_en (replica drive to every pre-driver): runs the taper branch of the 8 and 32-unit legs
+     only while a code enables them
 ```
 
 ## Results
 
-The figures below are from `signoff run signoff/ludvane.toml` of this revision. Every bench that holds
-`ludvane_core` simulates its drawn layout's extraction (Magic, capacitance only, the fingers of each leg
-merged); the other blocks are schematics with estimated wire loads. The whole bench runs the calibration
-logic through d_cosim and feeds the circuit through a package model. No figure comes from the Verilog-A
-model, which does not exist yet. The run ends SIGNOFF OPEN: the rows and parts in `signoff/pending`
-are not met or not built, and nothing else fails. `signoff run signoff/core.toml` (DRC, LVS, extraction
-and the core's pad capacitance) ends SIGNOFF PASS.
+The figures below are from `signoff run signoff/ludvane.toml` in continuous integration on a clean
+clone of this revision. Every bench that holds `ludvane_core` simulates its drawn layout's extraction
+(Magic, capacitance only, the fingers of each leg merged); the other blocks are schematics with
+estimated wire loads. The whole bench runs the calibration logic through d_cosim and feeds the circuit
+through a package model. Figures marked model come from the Verilog-A model. Every row is met and
+`signoff/pending` is empty. `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's pad
+capacitance) ends SIGNOFF PASS.
 
 | Row (specification) | Limit | Worst result | Margin | Where | Run |
 |---|---|---|---|---|---|
 | Output resistance after trim, pull-up | 45 to 55 ohm | 49.64 ohm | 4.64 ohm | fast_cold | resistance, extracted core |
 | Output resistance after trim, pull-down | 45 to 55 ohm | 49.55 ohm | 4.55 ohm | fast_cold | resistance, extracted core |
-| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 50.73 ohm | 4.27 ohm | | resistance, extracted core |
-| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.70 ohm | 4.30 ohm | | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 50.74 ohm | 4.26 ohm | fast_cold | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.83 ohm | 4.17 ohm | fast_cold | resistance, extracted core |
 | Stretch: within 7% (46.5 to 53.5 ohm) | printed only | met, with mismatch too | | | resistance, extracted core |
 | Pre-trim error at the reset code 32 | reported | -23.6% to +13.0% | | fast_cold, slow_hot | resistance, extracted core |
 | Differential return loss to 2 GHz | at least 10 dB | 15.44 dB | 5.44 dB | fast_cold, 6 dB | return_loss, extracted core |
-| Main-only swing at 1.08 V | at least 800 mVppd | 1103.5 mVppd | 303.5 mV | slow_hot | levels, extracted core |
+| Main-only swing at 1.08 V | at least 800 mVppd | 1104 mVppd | 304 mV | slow_hot | levels, extracted core |
 | De-emphasis error | within 1 dB | -0.26 dB | 0.74 dB | fast_cold, 6 dB | levels, extracted core |
 | Calibration cycles | at most 32 | 21 | 11 cycles | every corner | whole, extracted core |
-| Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 380 mV (496 mV at typical) | 230 mV | slow_cold | whole, extracted core |
-| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.622 UI (0.778 UI at typical) | 0.022 UI | slow_cold | whole, extracted core |
-| Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 29.69 mW, not met | -3.69 mW | typical | whole, extracted core |
-| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.17 mV | | typical | comparator, schematic |
-| Model's eye height within 15% of the transistors | 0.85 to 1.15 | not measured: no model yet | | | pending |
+| Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 380 mV (506 mV at typical) | 230 mV | slow_cold | whole, extracted core |
+| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.616 UI (0.807 UI at typical) | 0.016 UI | slow_cold | whole, extracted core |
+| Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 25.72 mW | 0.28 mW | typical | whole, extracted core |
+| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.67 mV | | typical | comparator, schematic |
+| Model's eye height within 15% of the transistors | 0.85 to 1.15 | 1.019 (515.4 mV against 505.8 mV) | 0.131 | typical | model bench, model; whole, extracted core |
+| Logic bench failures | 0 | 0 | | four corners of the model | logic, d_cosim and model |
+| Outputs unknown after reset | 0 | 0 | | | logic, Icarus |
+| Setup slack, slow and fast corners, 5% derate | at least 0 | 0.227 ns | 0.227 ns | slow | flow, routed |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.074 ns | 0.074 ns | fast | flow, routed |
+| Detailed-route violations | 0 | 0 | | | flow, routed |
 
 The project adds rows of its own, which gate CI like the specification's:
 
 | Project row | Limit | Worst result | Where | Run |
 |---|---|---|---|---|
-| Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.97 ohm | | whole, extracted core |
+| Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.96 ohm | | whole, extracted core |
 | `cal_err` after the calibration | low | low at every corner | | whole, extracted core |
-| Pads' common-mode ripple | at most 50 mV p-p | 57.9 mV, not met | slow_cold | whole, extracted core |
-| Pad rise, 20 to 80% | at most 60 ps | 40.3 ps | slow_cold | whole, extracted core |
-| Pad fall, 20 to 80% | at most 60 ps | 47.3 ps | slow_cold | whole, extracted core |
-| On-die supply droop behind the package | at most 120 mV p-p | 106 mV | fast_cold | whole, extracted core |
+| Pads' common-mode ripple | at most 50 mV p-p | 49.0 mV | fast_cold | whole, extracted core |
+| Pad rise, 20 to 80% | at most 60 ps | 41.0 ps | slow_cold | whole, extracted core |
+| Pad fall, 20 to 80% | at most 60 ps | 45.9 ps | slow_cold | whole, extracted core |
+| On-die supply droop behind the package | at most 120 mV p-p | 84 mV | slow_hot | whole, extracted core |
 | vref and mid after Apply | at most 50 mV | 7.7 mV | slow_hot | whole, extracted core |
-| Worst data-node edge, 20 to 80% | at most 40 ps (60 ps at slow_hot) | 39.58 ps (44.46 ps at slow_hot) | slow_cold | drive, schematic with the core's extracted wire loads |
-| Data-dependent jitter | at most 5 ps | 2.09 ps | slow_hot | drive, schematic with the core's extracted wire loads |
+| Worst data-node edge, 20 to 80% | at most 40 ps (60 ps at slow_hot) | 39.84 ps (44.93 ps at slow_hot) | slow_cold | drive, schematic with the core's extracted wire loads |
+| Data-dependent jitter | at most 5 ps | 2.57 ps | slow_hot | drive, schematic with the core's extracted wire loads |
+| Smallest code step over the mean, one slice under its pre-driver | at least 0.5 | 0.73 | slow_cold | model bench, schematic |
+| Model's fit to the transistor code sweep | at most 5% | 1.78% | slow_cold | model bench, model |
 | Core pad capacitance at 2 GHz | at most 500 fF | 155 fF | slow_hot | core_cap, extracted core (`signoff/core.toml`) |
 
-Two rows are not met. Power is 29.69 mW at typical against 26 mW: the pre-drivers' taper holds 40 ps
-edges at slow_cold into the drawn core's gate wiring, and costs more than its budget allowed. The pads'
-common-mode ripple is 48 to 58 mV against the 50 mV aim. Both stand in `signoff/pending` with their
-causes in `doc/failures.rst`. The whole bench took 1102 to 1400 CPU seconds a corner, with
-3161 devices, in a run that shared the machine with recorded runs; that is above the 20 CPU minutes
-planned a corner at typical and fast_cold.
+The power is met by 0.28 mW (1.1%): the 8 and 32-unit legs hang on a taper branch that stands still
+while no half enables them, as over the typical spread of codes (see the design failures note). The
+eye width at slow_cold, the common-mode ripple at fast_cold and the data-node edge at slow_cold are met
+with thin margins. The whole bench took 1080 to 1384 CPU seconds a corner with 3365 devices.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
 typical and fast_cold: every sample trimmed within 48.6 to 51.9 ohm, and one fast_cold sample, whose
 forced-pad operating point did not converge, is listed as a miss in `records/resistance_mismatch.txt`.
-The comparator's offset sigma over 200 samples is 1.41 mV (`make comparator-mismatch`).
+That record predates the gated branch. The comparator's offset sigma over 200 samples is 1.41 mV (`make
+comparator-mismatch`), and its input-referred noise is estimated at 0.23 to 0.39 mV rms (`make
+comparator-noise`). `make model-records` ran the model over 2,032 bits at 6 and 0 dB at every corner.
 
 ## Using it
 
