@@ -94,7 +94,8 @@ The project adds rows of its own, which gate CI like the specification's:
 The power is met by 0.28 mW (1.1%): the 8 and 32-unit legs hang on a taper branch that stands still
 while no half enables them, as over the typical spread of codes (see the design failures note). The
 eye width at slow_cold, the common-mode ripple at fast_cold and the data-node edge at slow_cold are met
-with thin margins. The whole bench took 1080 to 1384 CPU seconds a corner with 3365 devices.
+with thin margins. The whole bench took 1080 to 1423 CPU seconds a corner with 3365 devices, and CI's
+total CPU time was 180.6 minutes, 0.6 minutes over its 180-minute budget.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
 typical and fast_cold: every sample trimmed within 48.6 to 51.9 ohm, and one fast_cold sample, whose
