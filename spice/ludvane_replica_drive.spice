@@ -170,18 +170,19 @@ XDp4N vss applied_p4 vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1
 
 * branch enable
 * High when either half enables its 8 or 32-unit leg (cp3, cp5, or cnb3, cnb5 low). The NAND4 reads the
-* line drivers' inner stages, which hold the complements of cp3 and cp5. It is static between Apply
+* line drivers' inner stages, which hold the complements of cp3 and cp5, so its output is already the
+* enable and the two inverters only buffer it. It is static between Apply
 * edges, and the buffer drives 24 pre-drivers' branch NAND2 (about 100 um of gate) and 60 fF of wire.
-XEN1P ben_b cp3_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XEN2P ben_b cp5_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XEN3P ben_b cnb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XEN4P ben_b cnb5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XEN1N ben_b cp3_i ben1 vss sg13_lv_nmos w=0.60u l=0.13u
+XEN1P ben_nand cp3_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN2P ben_nand cp5_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN3P ben_nand cnb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN4P ben_nand cnb5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN1N ben_nand cp3_i ben1 vss sg13_lv_nmos w=0.60u l=0.13u
 XEN2N ben1 cp5_i ben2 vss sg13_lv_nmos w=0.60u l=0.13u
 XEN3N ben2 cnb3 ben3 vss sg13_lv_nmos w=0.60u l=0.13u
 XEN4N ben3 cnb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
-XEB1P ben_i ben_b vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
-XEB1N ben_i ben_b vss vss sg13_lv_nmos w=0.50u l=0.13u
+XEB1P ben_i ben_nand vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
+XEB1N ben_i ben_nand vss vss sg13_lv_nmos w=0.50u l=0.13u
 XEB2P branch_en ben_i vdd vdd sg13_lv_pmos w=8.00u l=0.13u ng=8
 XEB2N branch_en ben_i vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4
 Cwen branch_en vss 60f
