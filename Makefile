@@ -9,7 +9,7 @@ CORES ?= 2
 RTL_SOURCES := rtl/ludvane_cal.sv rtl/ludvane_ctrl.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/ludvane_cosim.sv
 
-.PHONY: all rtl rtl-synth flow logic test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream crossings \
+.PHONY: all rtl rtl-synth flow logic test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream branch-one-half branch-apply crossings \
         resistance-mismatch comparator-mismatch comparator-noise apply-skew whole-crossing plots clean
 
 all: rtl
@@ -81,7 +81,7 @@ bench-lib:
 
 # recorded runs, outside CI
 records: slice-sweep zq-open zq-short apply-midstream crossings whole-crossing apply-skew resistance-mismatch \
-         comparator-mismatch comparator-noise model-records
+         comparator-mismatch comparator-noise model-records branch-one-half branch-apply
 
 slice-sweep:
 	$(PYTHON) tools/record.py slice_sweep
@@ -115,6 +115,14 @@ comparator-noise:
 
 apply-skew:
 	$(PYTHON) tools/record.py apply_skew
+
+# bit 3 or bit 5 in one half alone: the taper branch must serve the other half's legs too
+branch-one-half: core-netlist
+	$(PYTHON) tools/record.py branch_one_half
+
+# an apply edge that needs the taper branch, with the data low
+branch-apply:
+	$(PYTHON) tools/record.py branch_apply
 
 # datasheet plots from the last slice sweep and whole run; needs matplotlib
 plots:

@@ -44,8 +44,13 @@ def includes(env, top=False):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {env['PDK_ROOT']}/{STDCELLS}",
         f".include {ROOT}/bench/lib/ludvane_pad.spice",
-        ".options num_threads=1 method=gear reltol=1e-4 klu noopiter rshunt=1e12",
+        ".options num_threads=1 method=gear reltol=1e-4 klu noopiter rshunt=1e12 gmin=1e-9",
     ]
+    # gmin 1 nS across each junction, from the default 1 pS: the DC sweeps and the return-loss bench's
+    # operating points then need less than half of the Newton iterations, with gmin stepping at fewer
+    # points. Against 1 pS it moved the settled pad levels by less than 20 nV (levels at slow_cold and
+    # fast_cold), the pad impedance by less than 20 uohm (return loss at typical), and no code of the
+    # search (typical). See the design failures note on CI's CPU time.
     if top:
         lines[4:4] = [f".include {ROOT}/spice/ludvane_side.spice", f".include {ROOT}/spice/ludvane_top.spice",
                       f".include {ROOT}/bench/lib/ludvane_line.spice", f".include {ROOT}/bench/lib/ludvane_term.spice"]
@@ -63,7 +68,7 @@ def run(deck_text, name, workdir, bench):
     if result.returncode != 0:
         raise BenchError(f"{bench}: ngspice failed on {name}, see {log}")
     errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*(Error|ERROR)", line) or "timestep too small" in line]
+              if re.match(r"\s*(Error|ERROR)", line) or "timestep too small" in line.lower()]
     if errors:
         raise BenchError(f"{bench}: ngspice reported '{errors[0].strip()}' in {name}, see {log}")
     return result.stdout

@@ -15,13 +15,12 @@ FORCED = """Vpadp padp 0 {vdd/2}
 Vpadn padn 0 {vdd/2}"""
 
 
-def forced_points(env, workdir, trimmed, reset):
-    """pull-up and pull-down of both pads, pads forced to VDD/2, at the trimmed codes for every setting
-    and, unless reset is None, at the reset codes for the main-only setting"""
+def forced_points(env, workdir, trimmed, reset, settings):
+    """pull-up and pull-down of both pads, pads forced to VDD/2, at the trimmed codes for the given
+    settings and, unless reset is None, at the reset codes for the main-only setting"""
     # With D[n] high and D[n-1] low every slice of padp pulls up, whatever the setting. Each DC point
     # starts from the last one, and a change of data or code flips gates and costs gmin stepping, so
     # the settings are swept with the data held, and both code sets share one run.
-    settings = list(lb.SETTINGS)
     states = ([(setting, 1, 0, *trimmed) for setting in settings]
               + [(setting, 0, 1, *trimmed) for setting in reversed(settings)]
               + ([(0, 0, 1, *reset), (0, 1, 0, *reset)] if reset else []))
@@ -49,11 +48,16 @@ def body():
     print(f"vref_error_mv = {found['vref_error_mv']:.3f}")
 
     # The error at the reset codes is a figure of the plain run. A mismatch sample is judged on the
-    # trimmed resistance alone, so it skips those two points and their costly change of code.
+    # trimmed resistance alone, so it skips those two points and their costly change of code. It also
+    # takes the main-only setting alone: every slice drives the same way at every setting, so the plain
+    # runs' four settings agree to every printed digit, and each change of setting cost about 330 Newton
+    # iterations of 28 ms (a slow_cold sample: 2,132 iterations for every setting, 458 for the first
+    # point alone).
     sample = bool(os.environ.get("SIGNOFF_SEED"))
     trimmed = (found["applied_p"], found["applied_n"])
     reset = None if sample else (lb.RESET_CODE, lb.RESET_CODE)
-    (pullup, pulldown), (reset_up, reset_down) = forced_points(env, workdir, trimmed, reset)
+    settings = [0] if sample else list(lb.SETTINGS)
+    (pullup, pulldown), (reset_up, reset_down) = forced_points(env, workdir, trimmed, reset, settings)
     for setting, ohm in sorted(pullup):
         print(f"{BENCH}: setting {setting}, pull-up {ohm:.2f} ohm")
         print(f"pullup_ohm = {ohm:.3f}")

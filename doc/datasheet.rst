@@ -395,7 +395,19 @@ ps fall at the pads, 81 mV of droop and 25.2 mW.
 ``make apply-skew`` measures the twelve applied-code lines at a change from code 31 to 32 in both halves
 (``records/apply_skew.txt``). At slow_cold the pull-up lines change within 12.7 ps of one another, the
 pull-down lines within 55.4 ps, and all twelve within 82.7 ps, so a code change can disturb one
-or two bits of data.
+or two bits of data. That record was made before the pre-drivers gained the gated branch; the line
+drivers that it times did not change.
+
+``make branch-apply`` (``records/branch_apply.txt``, schematic) times an apply edge from code 20 to 40 in
+both halves, which sets bits 3 and 5 and so needs the taper branch, with the data low. Because
+``branch_en`` also follows the trial code, which holds 40 from the end of the search, the enable stays at
+the supply through the edge at every corner, the new pull-up legs' gates stay within 3 mV of it (those
+legs stay off), and the new pull-down legs turn on 87 to 205 ps before the main path's 16-unit leg turns
+off, since a leg's gate turns off by code through its small holding transistor. ``make branch-one-half``
+(``records/branch_one_half.txt``, extracted core) forces the pads to VDD/2 at codes 20 and 20 with bit 3
+or bit 5 added to one half alone, the data high and then low: each half's pull-up and pull-down at both
+pads equal those with the bit in both halves, and the other half's equal those at code 20, to the 11
+digits that ngspice writes (largest change 0.00000 ohm), at every corner.
 
 Power
 -----
@@ -633,8 +645,8 @@ What is not covered yet
 - Only the output core is drawn. The pre-drivers, data path, replica drive, comparator, divider and
   decoupling are simulated from their schematics.
 - The apply-midstream, zq-open, zq-short, apply-skew and crossing records were made before the
-  pre-drivers gained the gated branch and ``branch_en``, and were not repeated. No run sets bit 3 or bit
-  5 in one half alone.
+  pre-drivers gained the gated branch and ``branch_en``, and were not repeated. The branch-apply and
+  branch-one-half records cover the branch at an apply edge and with one half's bits alone.
 - The comparator's noise is an estimate from .noise at its operating point, because ngspice has no
   periodic noise analysis.
 - No simulation confirms that the replica settles within the 3.5 ns that the logic's constraints leave

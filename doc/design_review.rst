@@ -246,16 +246,27 @@ read once more for the cases below.
        leg enabled by its code but deaf to the data, so that leg holds one state whatever the data.
      - serious
      - ``branch_en`` is the OR of cp3, cp5 and the complements of cnb3 and cnb5, taken in the replica
-       drive from the same lines that the leg gates use.
+       drive from the same lines that the leg gates use, and (since G2) of bits 3 and 5 of the trial
+       code.
      - The whole bench at slow_hot (codes 55 and 54) and slow_cold (36 and 38), where bit 5 is set in
-       both halves. No run sets bit 3 or bit 5 in one half alone.
+       both halves, and ``make branch-one-half`` (``records/branch_one_half.txt``): codes 20 and 20 with
+       bit 3 or bit 5 added to one half alone, pads forced to VDD/2 with the data high and then low, at
+       every corner. Each half's pull-up and pull-down at both pads equal those of the same code set in
+       both halves, and the other half's equal those at code 20; the largest change printed is 0.00000
+       ohm. A deaf leg would move one by ohms.
    * - G2
      - At an Apply edge that sets bit 3 or bit 5, the branch starts after the code lines, and the leg
        that the new code enables is held on the pull-up side until it does.
-     - minor
-     - ``branch_en`` leaves the line drivers' first stage through a NAND4 and two inverters, so it
-       follows the code lines within about two gate delays.
-     - Not run. The apply-midstream record predates the branch.
+     - serious
+     - First cut: ``branch_en`` came from the applied code lines alone, through a NAND4 and two
+       inverters. The branch-apply bench (code 20 to 40, data low) found the enable 128 to 297 ps after
+       cp5 and the new pull-up legs' gates low, that is those legs on against the pull-down, for 208 to
+       507 ps (fast_cold to slow_cold), up to two unit intervals. Fix: ``branch_en`` is also the OR of
+       bits 3 and 5 of the trial code, which holds the search's result for at least one clock period
+       before Apply launches it, so the branch already runs at the edge.
+     - ``make branch-apply`` (``records/branch_apply.txt``) at every corner, after the fix: the enable
+       stays at the supply, the new pull-up legs' gates stay within 3 mV of it, and the new pull-down
+       legs turn on 87 to 205 ps before the main path's 16-unit leg turns off.
    * - G3
      - The branch's NAND2 delays the 8 and 32-unit legs against the others, which skews the pad's edge
        and its common mode.

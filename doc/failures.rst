@@ -175,3 +175,41 @@ Logic bench blind in a clean clone
    lowercased path, found nothing, ran with no ports and never raised ``cal_done``. In the working tree
    the path had no capitals and the bench passed; in CI's clone it had, and the bench ran to its time-out.
    The bench now links the compiled logic into its run folder and names it there without a path.
+
+Taper branch late at an apply edge that needs it
+   ``branch_en`` first came from the applied code lines alone. The branch-apply bench (``bench/branch_apply.sp``),
+   an apply edge from code 20 to 40 in both halves with the data low, found the enable 190 ps after cp5
+   at typical (128 to 297 ps over the corners). Until the branch ran, its output held the pull-up state,
+   so the 8 and 32-unit pull-up legs that the new code enabled were on against the pull-down for 312 ps at
+   typical, 494 ps at slow_hot, 507 ps at slow_cold and 208 ps at fast_cold, up to two unit intervals,
+   and the matching pull-down legs came on as late. The fix adds a second NAND4 on bits 3 and 5 of the
+   trial code and ORs the two in a NOR2 ahead of the enable's output inverter. The trial code holds the
+   search's result for at least one clock period before Apply launches it, so the branch already runs at
+   the edge: after the fix the enable stays at the supply through the edge, the new pull-up legs' gates
+   stay within 3 mV of it, at every corner (``records/branch_apply.txt``). The branch also runs while a
+   search sets bit 3 or bit 5 of a trial code, and after a calibration error that leaves the trial code
+   at 63, which costs power then but changes no level.
+
+CI's CPU time over its budget
+   The clean-clone CI run of the gated-branch revision took 180.6 CPU minutes against 180. By the time
+   taken in each run folder of that run, the whole bench took about 87 minutes, the resistance bench
+   about 43 (44 runs with mismatch), the comparator and levels benches about 20 each and the return-loss
+   bench about 12. In the DC decks nearly all of the time went to Newton iterations in dynamic gmin
+   stepping, about 1,000 iterations of 20 to 27 ms at each point where gates flip. Three things were tried
+   on the levels bench at slow_cold (235 CPU seconds, 10,967 iterations): a finer sweep with ramped
+   states, so that each point starts near its solution (0.2-state steps: 116 s; 0.1-state steps: 360 s,
+   more points and still gmin stepping); rshunt of 1e7 to 1e10 ohm (1e7: 29 s, but the line's hundreds of
+   nodes then leak enough to move the pads by 1 mV; 1e8: 317 s; 1e9: 137 s, so the effect is erratic);
+   and gmin, the conductance across each junction, raised from 1 pS to 0.1, 1, 10 and 100 nS (192, 103,
+   90 and 83 s). The last is kept at 1 nS for every deck that ``bench/ludvane_bench.py`` builds: the levels bench took 130
+   CPU seconds at fast_cold for both of its runs where CI's had taken about 300, and the return-loss bench
+   78 s at typical where CI's took about 215. It moved the pad levels by less than 20 nV, the pad
+   impedance by less than 20 uohm and no code. It did nothing for the comparator bench (54 s with it, 51 s without),
+   whose deck is its own. The whole bench at typical with gmin at 1 nS took 14,292 accepted timepoints and
+   58,082 Newton iterations against CI's 14,291 and 58,080, so its deck, and the drive bench's, keep the
+   default. The resistance bench's 40 mismatch samples now force the pads at the main-only setting
+   alone: every slice drives the same way at every setting, the four settings agreed to every printed
+   digit in each sample of the sign-off run, and each change of setting had cost about 330 iterations
+   (a slow_cold sample took 2,132 iterations for every setting, 458 for its first point alone). Two
+   slow_cold samples run both ways gave the same pull-up and pull-down to the printed digit. The plain
+   runs at each corner still sweep every setting.

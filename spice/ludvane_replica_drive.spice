@@ -169,10 +169,15 @@ XDp4P vdd applied_p4 vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=3  ; 11.20 um of fi
 XDp4N vss applied_p4 vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1
 
 * branch enable
-* High when either half enables its 8 or 32-unit leg (cp3, cp5, or cnb3, cnb5 low). The NAND4 reads the
-* line drivers' inner stages, which hold the complements of cp3 and cp5, so its output is already the
-* enable and the two inverters only buffer it. It is static between Apply
-* edges, and the buffer drives 24 pre-drivers' branch NAND2 (about 100 um of gate) and 60 fF of wire.
+* High when either half enables its 8 or 32-unit leg in the applied code (cp3, cp5, or cnb3, cnb5 low)
+* or in the trial code. One NAND4 reads the line drivers' inner stages, which hold the complements of cp3
+* and cp5; the other reads the trial lines, bits 3 and 5 of the pull-up half through two small
+* inverters. Their NOR2 and one inverter make the enable. The trial code holds the search's result for
+* at least one clock period before Apply launches it, so a branch that the new code needs is already
+* running at the Apply edge. With the applied code alone the branch started 190 ps after cp5 at typical,
+* and the new pull-up legs saw a pull-up for 312 ps with the data low (branch-apply bench, see the
+* design failures note). It is static between Apply edges and searches, and the buffer drives 24
+* pre-drivers' branch NAND2 (about 100 um of gate) and 60 fF of wire.
 XEN1P ben_nand cp3_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XEN2P ben_nand cp5_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XEN3P ben_nand cnb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
@@ -181,8 +186,22 @@ XEN1N ben_nand cp3_i ben1 vss sg13_lv_nmos w=0.60u l=0.13u
 XEN2N ben1 cp5_i ben2 vss sg13_lv_nmos w=0.60u l=0.13u
 XEN3N ben2 cnb3 ben3 vss sg13_lv_nmos w=0.60u l=0.13u
 XEN4N ben3 cnb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
-XEB1P ben_i ben_nand vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
-XEB1N ben_i ben_nand vss vss sg13_lv_nmos w=0.50u l=0.13u
+XTI3P tp3_b trial_p3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; minimum, a light load on the trial line
+XTI3N tp3_b trial_p3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XTI5P tp5_b trial_p5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XTI5N tp5_b trial_p5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XET1P ben_trial tp3_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the applied code's NAND4
+XET2P ben_trial tp5_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XET3P ben_trial trial_nb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XET4P ben_trial trial_nb5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XET1N ben_trial tp3_b bet1 vss sg13_lv_nmos w=0.60u l=0.13u
+XET2N bet1 tp5_b bet2 vss sg13_lv_nmos w=0.60u l=0.13u
+XET3N bet2 trial_nb3 bet3 vss sg13_lv_nmos w=0.60u l=0.13u
+XET4N bet3 trial_nb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
+XEB1P ben_or ben_nand vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=2  ; NOR2, two PMOS in series as the
+XEB1Q ben_i ben_trial ben_or vdd sg13_lv_pmos w=2.00u l=0.13u ng=2  ; former 1 um inverter's PMOS
+XEB1N ben_i ben_nand vss vss sg13_lv_nmos w=0.50u l=0.13u  ; as the former inverter's NMOS
+XEB1M ben_i ben_trial vss vss sg13_lv_nmos w=0.50u l=0.13u
 XEB2P branch_en ben_i vdd vdd sg13_lv_pmos w=8.00u l=0.13u ng=8
 XEB2N branch_en ben_i vss vss sg13_lv_nmos w=4.00u l=0.13u ng=4
 Cwen branch_en vss 60f

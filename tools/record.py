@@ -37,6 +37,13 @@ RUNS["comparator_noise"] = (RECORDS, "comparator_noise", "comparator input-refer
                             "copy of the input pair and tail at the start of evaluation, fed by the real zq network, "
                             "selector and divider, integrated up to 1/(2 t_int) of the real comparator", [],
                             ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
+RUNS["branch_one_half"] = (RECORDS, "branch", "bit 3 or bit 5 of the code in one half alone: each half's pull-up and "
+                           "pull-down at both pads, forced to VDD/2, against the same code in both halves (taper "
+                           "branch on) or neither (branch off)", [], ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
+RUNS["branch_apply"] = (RECORDS, "branch_apply", "an apply edge from code 20 to 40 in both halves, which needs the taper "
+                        "branch, with the data low and the trial code already at 40: the enable's lowest level, the "
+                        "new pull-up legs' gates (which must stay off) and the new pull-down legs against the main path",
+                        [], ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
 # figures summarised over the samples of a mismatch run
 STATISTICS = {"resistance_mismatch": ["pullup_ohm", "pulldown_ohm", "code_p", "code_n"],
               "comparator_mismatch": ["offset_mv"]}
@@ -70,6 +77,11 @@ SUMMARY = {"apply_skew": ("run.log", ["skew_p_ps", "skew_n_ps", "skew_ps"]),
                                            "cpu_seconds"])}
 SUMMARY.update({name: ("command.log", ["eye_height_mv", "eye_width_ui", "code_p", "code_n", "cpu_seconds"])
                 for name in ("model_prbs_6db", "model_prbs_0db")})
+SUMMARY["branch_one_half"] = ("command.log", ["pullup_base_ohm", "pullup_bit3_alone_ohm", "pullup_bit5_alone_ohm",
+                                               "pulldown_base_ohm", "pulldown_bit3_alone_ohm",
+                                               "pulldown_bit5_alone_ohm", "worst_change_ohm"])
+SUMMARY["branch_apply"] = ("run.log", ["branch_en_lowest_v", "gp6_lowest_v", "gp4_lowest_v", "gn6_late_ps",
+                                        "gn4_late_ps"])
 SUMMARY["model_sweep"] = ("command.log", ["pullup_worst_pct", "pullup_rms_pct", "pulldown_worst_pct",
                                           "pulldown_rms_pct"])
 

@@ -38,7 +38,7 @@ ngspice's d_cosim.
      ludvane_decap across vdd and vss: MIM and MOS direct, and a bank behind 1.5 ohm that damps the
      package's resonance
      branch_en (replica drive to every pre-driver): runs the taper branch of the 8 and 32-unit legs
-     only while a code enables them
+     only while the applied or the trial code enables them
 ```
 
 ## Results
