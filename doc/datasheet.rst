@@ -57,8 +57,7 @@ Electrical characteristics
 --------------------------
 
 All figures in this table are from the ``signoff run signoff/ludvane.toml`` that continuous integration
-made on a clean clone of this revision, with the extracted core (the logic bench's later fix changed no
-circuit). The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail (two
+made on a clean clone of this revision, with the extracted core. The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail (two
 pins of 1 nH and 0.1 ohm each, assumed values, not a vendor's model), so every eye figure includes the
 on-die supply's droop. Model rows come from the Verilog-A model, fitted at the corner.
 
@@ -90,20 +89,20 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 4.55 ohm
      - resistance
    * - Pull-up, 10 mismatch samples (ohm)
-     - 49.78 to 50.36
-     - 49.78 to 50.57
-     - 49.72 to 50.59
-     - 49.64 to 50.74
+     - 49.40 to 50.81
+     - 49.47 to 50.79
+     - 49.49 to 50.60
+     - 48.81 to 50.67
      - 45 to 55
-     - 4.26 ohm
+     - 3.81 ohm
      - resistance
    * - Pull-down, 10 mismatch samples (ohm)
-     - 49.51 to 50.63
+     - 49.83 to 50.63
      - 49.72 to 50.55
-     - 49.62 to 50.63
-     - 49.51 to 50.83
+     - 49.59 to 50.43
+     - 49.51 to 50.67
      - 45 to 55
-     - 4.17 ohm
+     - 4.33 ohm
      - resistance
    * - Codes found by the bench search, PMOS / NMOS
      - 20 / 16
@@ -205,15 +204,15 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 45.8
      - 38.5
      - 41.6
-     - 49.0
+     - 49.1
      - at most 50
-     - 1.0 mV
+     - 0.9 mV
      - whole
    * - Pad rise / fall, 20 to 80% (ps)
      - 37.5 / 41.0
      - 40.3 / 41.2
      - 41.0 / 45.9
-     - 37.4 / 37.7
+     - 37.3 / 37.8
      - at most 60
      - 14.1 ps
      - whole
@@ -242,10 +241,10 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 0.28 mW
      - whole
    * - Whole bench devices / CPU seconds
-     - 3365 / 1279
-     - 3365 / 1080
-     - 3365 / 1162
-     - 3365 / 1384
+     - 3379 / 1172
+     - 3379 / 973
+     - 3379 / 1049
+     - 3379 / 1285
      -
      -
      - whole
@@ -275,10 +274,15 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - model
 
 Every row is met. The thinnest margins are the power at typical (0.28 mW), the eye width at slow_cold
-(0.016 UI), the common-mode ripple at fast_cold (1.0 mV) and the worst data-node edge at slow_cold (0.2
+(0.016 UI), the common-mode ripple at fast_cold (0.9 mV) and the worst data-node edge at slow_cold (0.2
 ps). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 
-The comparator's offset sigma is 1.67 mV over 20 typical samples in the sign-off run, and 1.41 mV over
+CI's total CPU time was 150.1 minutes on the clean-clone run of this revision, in 29 minutes of wall
+time on 8 cores, against a budget of 180. The whole bench takes 16 to 21 CPU minutes a corner with 3379
+devices, a little above the 20 planned at fast_cold. The design failures note gives where the rest
+went and how the short benches were cut.
+
+The comparator's offset sigma is 1.24 mV over 20 typical samples in the sign-off run, and 1.41 mV over
 200 fixed-seed samples (``make comparator-mismatch``, ``records/comparator_mismatch.txt``, mean 0.10 mV,
 worst 4.18 mV). The comparator bench gives a decision in 0.6 to 1.7 ns over the corners and crossings,
 and draws about 1.1 mA with the divider while a calibration runs.
@@ -287,11 +291,11 @@ Trim under mismatch
 -------------------
 
 ``make resistance-mismatch`` runs the resistance bench over 200 fixed-seed mismatch samples at typical
-and fast_cold (``records/resistance_mismatch.txt``). Each sample gives eight values a half: both pads at
-the four de-emphasis settings.
+and fast_cold (``records/resistance_mismatch.txt``, made again on this revision). Each sample gives two
+values a half: both pads at the main-only setting, where every slice drives the same way as at any other.
 
-Over 199 good samples at fast_cold and 200 at typical the trimmed resistance stays within 48.6 to 51.9
-ohm, against 45 to 55:
+Over all 200 samples at each corner the trimmed resistance stays within 48.68 to 51.79 ohm, against 45
+to 55:
 
 .. list-table::
    :header-rows: 1
@@ -301,17 +305,16 @@ ohm, against 45 to 55:
      - Pull-down mean / sigma / range (ohm)
      - Codes, PMOS / NMOS
    * - typical
-     - 49.99 / 0.28 / 49.36 to 50.88
-     - 50.02 / 0.37 / 48.90 to 51.18
-     - 18 to 21 / 14 to 18
+     - 49.99 / 0.31 / 49.32 to 50.84
+     - 50.02 / 0.37 / 48.92 to 50.68
+     - 18 to 21 / 15 to 18
    * - fast_cold
-     - 49.89 / 0.38 / 49.55 to 50.86
-     - 49.93 / 0.49 / 48.64 to 51.90
-     - 2 to 3 / 1 to 4
+     - 49.94 / 0.43 / 48.68 to 50.80
+     - 49.97 / 0.51 / 48.71 to 51.79
+     - 2 to 4 / 1 to 4
 
-One fast_cold sample (178) is a listed miss: after its search found codes 3 / 3, the forced-pad
-operating point did not converge (gmin stepping failed at a pre-driver's internal node), so it gives no
-resistance. Its cause was not looked into.
+No sample is a miss. The previous record of these samples, made before the short benches' decks
+carried gmin at 1 nS, lost one fast_cold sample whose forced-pad operating point did not converge.
 
 Pads and package
 ----------------
@@ -352,8 +355,10 @@ Trim codes
 ----------
 
 The pull-up keeps at least 8 codes below 63 at slow_hot and both halves keep about 3 codes above zero at
-fast_cold. Across the crossings (``make crossings``) the resistance bench trims to 49.8 to 53.3 ohm, the
-worst being the pull-down at ss devices with bcs rppd.
+fast_cold. Across the crossings (``make crossings``) the resistance bench trims to 49.67 to 50.16 ohm.
+The first record of the crossings, made before the pre-drivers gained the gated branch, had 53.3 ohm for
+the pull-down at ss devices with bcs rppd; on this revision that crossing trims to 49.67 ohm at the same
+codes, 33 and 35.
 
 .. image:: slice_sweep.png
 
@@ -387,16 +392,16 @@ Crossings and code changes
 at 1.08 V, ss devices with bcs rppd and MIM, and ff devices with wcs rppd and MIM
 (``records/crossing_*.txt``). Every block worked there, and every row that those benches print was met
 except the drive bench's 40 ps edge at ss devices with bcs rppd. That crossing runs at 125 C, and its
-44.5 ps lies within the 60 ps that the project holds at 125 C. The whole circuit at fast and hot at 1.08
+44.9 ps lies within the 60 ps that the project holds at 125 C. The whole circuit at fast and hot at 1.08
 V (``make whole-crossing``, ``records/whole_crossing.txt``) calibrates in 21 cycles to codes 18 / 20
-without an error, and gives a 448 mV, 0.779 UI eye, 42 mV of common-mode ripple, 43.2 ps rise and 39.3
-ps fall at the pads, 81 mV of droop and 25.2 mW.
+without an error, and gives a 455 mV, 0.803 UI eye, 45 mV of common-mode ripple, 43.0 ps rise and 38.4
+ps fall at the pads, 61 mV of droop and 21.8 mW; the taper branch stands still at those codes. These
+records were made again on this revision.
 
 ``make apply-skew`` measures the twelve applied-code lines at a change from code 31 to 32 in both halves
-(``records/apply_skew.txt``). At slow_cold the pull-up lines change within 12.7 ps of one another, the
-pull-down lines within 55.4 ps, and all twelve within 82.7 ps, so a code change can disturb one
-or two bits of data. That record was made before the pre-drivers gained the gated branch; the line
-drivers that it times did not change.
+(``records/apply_skew.txt``). At slow_cold the pull-up lines change within 13.2 ps of one another, the
+pull-down lines within 55.5 ps, and all twelve within 83.5 ps, so a code change can disturb one
+or two bits of data.
 
 ``make branch-apply`` (``records/branch_apply.txt``, schematic) times an apply edge from code 20 to 40 in
 both halves, which sets bits 3 and 5 and so needs the taper branch, with the data low. Because
@@ -644,14 +649,10 @@ What is not covered yet
 
 - Only the output core is drawn. The pre-drivers, data path, replica drive, comparator, divider and
   decoupling are simulated from their schematics.
-- The apply-midstream, zq-open, zq-short, apply-skew and crossing records were made before the
-  pre-drivers gained the gated branch and ``branch_en``, and were not repeated. The branch-apply and
-  branch-one-half records cover the branch at an apply edge and with one half's bits alone.
+- The comparator-mismatch and slice-sweep records were made before the pre-drivers gained the gated
+  branch and were not repeated; the comparator and the slice did not change, but the 200 samples' draws
+  would now fall on other devices. The resistance-mismatch record was made again on this revision.
 - The comparator's noise is an estimate from .noise at its operating point, because ngspice has no
   periodic noise analysis.
 - No simulation confirms that the replica settles within the 3.5 ns that the logic's constraints leave
   it, because the whole bench drives the analog blocks through 10 ps bridges.
-- CI's total CPU time was 180.6 minutes on the clean-clone run of this revision (35 minutes of wall time
-  on 8 cores, sharing the machine with other runs), 0.6 minutes over the 180 allowed. The whole bench
-  takes about 18 to 23 CPU minutes a corner with 3365 devices, above the 20 planned at typical and
-  fast_cold, and no CPU saving was merged yet.

@@ -62,9 +62,9 @@ First review
      - serious
      - R_s is 4 x 6 um (24 um2).
      - Mismatch rows, 10 samples at each corner; ``make resistance-mismatch`` records 200 fixed-seed
-       samples at typical and fast_cold (``records/resistance_mismatch.txt``): sigma 0.28 / 0.37 ohm
-       (pull-up / pull-down) at typical and 0.38 / 0.49 ohm at fast_cold, every sample within 48.6 to
-       51.9 ohm. One fast_cold sample did not converge and is listed as a miss.
+       samples at typical and fast_cold (``records/resistance_mismatch.txt``): sigma 0.31 / 0.37 ohm
+       (pull-up / pull-down) at typical and 0.43 / 0.51 ohm at fast_cold, every sample within 48.68 to
+       51.79 ohm, none missed.
    * - D7
      - Open, shorted or wrong zq gives a saturated code and no error.
      - serious
@@ -79,13 +79,14 @@ First review
      - minor
      - All 12 applied bits leave one register on one edge; each code line has a two-stage driver sized
        to its own load. ``make apply-skew`` measures the lines at a change from code 31 to 32 in both
-       halves (``records/apply_skew.txt``). At slow_cold the pull-up lines change within 12.7 ps, the
-       pull-down lines within 55.4 ps and all twelve within 82.7 ps, against 15 ps in the plan. The
+       halves (``records/apply_skew.txt``). At slow_cold the pull-up lines change within 13.2 ps, the
+       pull-down lines within 55.5 ps and all twelve within 83.5 ps, against 15 ps in the plan. The
        pull-down lines' drivers were sized before the NOR2's code PMOS grew for the core's wiring, and
        were not resized. A code change can therefore disturb one or two bits of data.
-     - ``make apply-midstream`` (recorded at typical: the far-end eye over the 127 bits that span the
-       apply edge, from code 32 to 16, is 581 mV and 0.93 UI against 566 mV and 0.93 UI without it).
-       The record was made on the first cut and not repeated.
+     - ``make apply-midstream`` (recorded at typical on this revision: the far-end eye over the 127
+       bits that span the apply edge, from code 32 to 20 and 16, is 508.1 mV and 0.780 UI, against
+       505.7 mV and 0.808 UI in the sign-off run's whole bench without it). The apply edge costs 0.028
+       UI of eye width there.
    * - D9
      - Shared wiring resistance invisible to C-only extraction.
      - minor

@@ -77,6 +77,7 @@ SUMMARY = {"apply_skew": ("run.log", ["skew_p_ps", "skew_n_ps", "skew_ps"]),
                                            "cpu_seconds"])}
 SUMMARY.update({name: ("command.log", ["eye_height_mv", "eye_width_ui", "code_p", "code_n", "cpu_seconds"])
                 for name in ("model_prbs_6db", "model_prbs_0db")})
+SUMMARY["whole_apply_midstream"] = ("post.log", ["eye_height_mv", "eye_width_ui"])
 SUMMARY["branch_one_half"] = ("command.log", ["pullup_base_ohm", "pullup_bit3_alone_ohm", "pullup_bit5_alone_ohm",
                                                "pulldown_base_ohm", "pulldown_bit3_alone_ohm",
                                                "pulldown_bit5_alone_ohm", "worst_change_ohm"])
@@ -181,7 +182,11 @@ def main():
             shutil.copy(data, keep / data.name)
         if options.run in SUMMARY:
             log, figures = SUMMARY[options.run]
-            lines += summary(folder / corner / log, corner, figures) + [""]
+            # a run with parameters keeps them in its folder's name
+            runs = [run for run in folder.glob(f"{corner}*") if run.is_dir() and "_sample_" not in run.name]
+            if len(runs) != 1:
+                raise SystemExit(f"record: {folder} holds {len(runs)} plain runs of {corner}")
+            lines += summary(runs[0] / log, corner, figures) + [""]
         if samples:
             lines += sample_statistics(folder, corner, STATISTICS[options.run]) + [""]
             print("\n".join(lines[lines.index(f"{corner}:") + 3:]), flush=True)

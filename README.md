@@ -55,8 +55,8 @@ capacitance) ends SIGNOFF PASS.
 |---|---|---|---|---|---|
 | Output resistance after trim, pull-up | 45 to 55 ohm | 49.64 ohm | 4.64 ohm | fast_cold | resistance, extracted core |
 | Output resistance after trim, pull-down | 45 to 55 ohm | 49.55 ohm | 4.55 ohm | fast_cold | resistance, extracted core |
-| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 50.74 ohm | 4.26 ohm | fast_cold | resistance, extracted core |
-| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.83 ohm | 4.17 ohm | fast_cold | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 48.81 ohm | 3.81 ohm | fast_cold | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.67 ohm | 4.33 ohm | fast_cold | resistance, extracted core |
 | Stretch: within 7% (46.5 to 53.5 ohm) | printed only | met, with mismatch too | | | resistance, extracted core |
 | Pre-trim error at the reset code 32 | reported | -23.6% to +13.0% | | fast_cold, slow_hot | resistance, extracted core |
 | Differential return loss to 2 GHz | at least 10 dB | 15.44 dB | 5.44 dB | fast_cold, 6 dB | return_loss, extracted core |
@@ -66,7 +66,7 @@ capacitance) ends SIGNOFF PASS.
 | Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 380 mV (506 mV at typical) | 230 mV | slow_cold | whole, extracted core |
 | Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.616 UI (0.807 UI at typical) | 0.016 UI | slow_cold | whole, extracted core |
 | Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 25.72 mW | 0.28 mW | typical | whole, extracted core |
-| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.67 mV | | typical | comparator, schematic |
+| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.24 mV | | typical | comparator, schematic |
 | Model's eye height within 15% of the transistors | 0.85 to 1.15 | 1.019 (515.4 mV against 505.8 mV) | 0.131 | typical | model bench, model; whole, extracted core |
 | Logic bench failures | 0 | 0 | | four corners of the model | logic, d_cosim and model |
 | Outputs unknown after reset | 0 | 0 | | | logic, Icarus |
@@ -80,7 +80,7 @@ The project adds rows of its own, which gate CI like the specification's:
 |---|---|---|---|---|
 | Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.96 ohm | | whole, extracted core |
 | `cal_err` after the calibration | low | low at every corner | | whole, extracted core |
-| Pads' common-mode ripple | at most 50 mV p-p | 49.0 mV | fast_cold | whole, extracted core |
+| Pads' common-mode ripple | at most 50 mV p-p | 49.1 mV | fast_cold | whole, extracted core |
 | Pad rise, 20 to 80% | at most 60 ps | 41.0 ps | slow_cold | whole, extracted core |
 | Pad fall, 20 to 80% | at most 60 ps | 45.9 ps | slow_cold | whole, extracted core |
 | On-die supply droop behind the package | at most 120 mV p-p | 84 mV | slow_hot | whole, extracted core |
@@ -94,14 +94,13 @@ The project adds rows of its own, which gate CI like the specification's:
 The power is met by 0.28 mW (1.1%): the 8 and 32-unit legs hang on a taper branch that stands still
 while no half enables them, as over the typical spread of codes (see the design failures note). The
 eye width at slow_cold, the common-mode ripple at fast_cold and the data-node edge at slow_cold are met
-with thin margins. The whole bench took 1080 to 1423 CPU seconds a corner with 3365 devices, and CI's
-total CPU time was 180.6 minutes, 0.6 minutes over its 180-minute budget.
+with thin margins. The whole bench took 973 to 1285 CPU seconds a corner with 3379 devices, and CI's
+total CPU time was 150.1 minutes, within its 180-minute budget.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
-typical and fast_cold: every sample trimmed within 48.6 to 51.9 ohm, and one fast_cold sample, whose
-forced-pad operating point did not converge, is listed as a miss in `records/resistance_mismatch.txt`.
-That record predates the gated branch. The comparator's offset sigma over 200 samples is 1.41 mV (`make
-comparator-mismatch`), and its input-referred noise is estimated at 0.23 to 0.39 mV rms (`make
+typical and fast_cold: every sample trimmed within 48.68 to 51.79 ohm (`records/resistance_mismatch.txt`).
+The comparator's offset sigma over 200 samples is 1.41 mV (`make comparator-mismatch`, a record made
+before the gated branch), and its input-referred noise is estimated at 0.23 to 0.39 mV rms (`make
 comparator-noise`). `make model-records` ran the model over 2,032 bits at 6 and 0 dB at every corner.
 
 ## Using it
@@ -145,6 +144,8 @@ Other targets:
 | `make apply-skew` | the spread of the twelve applied-code lines at a code change |
 | `make zq-open`, `make zq-short` | the whole circuit with zq open or shorted, kept in `records/` |
 | `make apply-midstream` | the whole circuit with data running through the apply edge, kept in `records/` |
+| `make branch-apply` | an apply edge that needs the pre-drivers' taper branch, with the data low, kept in `records/` |
+| `make branch-one-half` | bit 3 or bit 5 of the code in one half alone, pads forced to VDD/2, kept in `records/` |
 | `make plots` | the datasheet's plots, from the last runs (needs matplotlib) |
 
 The drawn core is in `doc/core_layout.png`.
