@@ -277,10 +277,13 @@ Every row is met. The thinnest margins are the power at typical (0.28 mW), the e
 (0.016 UI), the common-mode ripple at fast_cold (0.9 mV) and the worst data-node edge at slow_cold (0.2
 ps). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 
-CI's total CPU time was 150.1 minutes on the clean-clone run of this revision, in 29 minutes of wall
-time on 8 cores, against a budget of 180. The whole bench takes 16 to 21 CPU minutes a corner with 3379
-devices, a little above the 20 planned at fast_cold. The design failures note gives where the rest
-went and how the short benches were cut.
+CI's total CPU time was 150.1 minutes on the clean-clone run of the circuit's last commit, in 29 minutes
+of wall time on 8 cores, against a budget of 180. The next clean-clone run, of a commit that changed only
+records and documents, took 189.3 minutes in 36 minutes: every simulation ran 20 to 40% slower on the
+host, with the same accepted timepoints, so the budget is not met with a margin that holds on this
+machine, and the item stands in ``signoff/pending``. The whole bench takes 16 to 21 CPU minutes a
+corner with 3379 devices on the faster run and 20 to 25 on the slower. The design failures note gives
+where the rest went and how the short benches were cut.
 
 The comparator's offset sigma is 1.24 mV over 20 typical samples in the sign-off run, and 1.41 mV over
 200 fixed-seed samples (``make comparator-mismatch``, ``records/comparator_mismatch.txt``, mean 0.10 mV,

@@ -213,3 +213,11 @@ CI's CPU time over its budget
    (a slow_cold sample took 2,132 iterations for every setting, 458 for its first point alone). Two
    slow_cold samples run both ways gave the same pull-up and pull-down to the printed digit. The plain
    runs at each corner still sweep every setting.
+
+   With these cuts the clean-clone CI run took 150.1 CPU minutes. The next clean-clone run, of a commit
+   that changed only records and documents, took 189.3: the whole bench's four runs took 1210 to 1511 CPU
+   seconds for 12,374 to 15,799 accepted timepoints, within four of the counts that had taken 973 to
+   1285 s, and the comparator bench's run folders 1402 s against 1096. The host's speed moves the total by about a quarter, so the
+   budget needs more margin than 30 minutes. Not yet done: the comparator deck runs its supply-current,
+   decision-time and idle-current transients (about 14,000 timepoints at 5 and 10 ps steps, some 80% of
+   its time) in each of its 20 mismatch samples, where only the offset search is judged.
