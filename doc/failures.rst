@@ -219,5 +219,7 @@ CI's CPU time over its budget
    seconds for 12,374 to 15,799 accepted timepoints, within four of the counts that had taken 973 to
    1285 s, and the comparator bench's run folders 1402 s against 1096. The host's speed moves the total by about a quarter, so the
    budget needs more margin than 30 minutes. Not yet done: the comparator deck runs its supply-current,
-   decision-time and idle-current transients (about 14,000 timepoints at 5 and 10 ps steps, some 80% of
-   its time) in each of its 20 mismatch samples, where only the offset search is judged.
+   decision-time and idle-current transients in each of its 20 mismatch samples, where only the offset
+   search is judged. By their output steps (10 ps over 20 ns, 5 ps over 30 ns, 10 ps over 60 ns) they
+   take at least 14,000 timepoints against some 3,300 for the eleven search steps, so most of that
+   bench's time; the deck was not profiled.
