@@ -280,8 +280,9 @@ ps). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 CI's total CPU time was 150.1 minutes on the clean-clone run of the circuit's last commit, in 29 minutes
 of wall time on 8 cores, against a budget of 180. The next clean-clone run, of a commit that changed only
 records and documents, took 189.3 minutes in 36 minutes: every simulation ran 20 to 40% slower on the
-host, with the same accepted timepoints, so the budget is not met with a margin that holds on this
-machine, and the item stands in ``signoff/pending``. The whole bench takes 16 to 21 CPU minutes a
+host, with the same accepted timepoints. The run after that took 151.7 minutes in 29. The budget is
+therefore not met with a margin that holds on this machine, and the item stands in
+``signoff/pending``. The whole bench takes 16 to 21 CPU minutes a
 corner with 3379 devices on the faster run and 20 to 25 on the slower. The design failures note gives
 where the rest went and how the short benches were cut.
 

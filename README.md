@@ -96,8 +96,8 @@ while no half enables them, as over the typical spread of codes (see the design 
 eye width at slow_cold, the common-mode ripple at fast_cold and the data-node edge at slow_cold are met
 with thin margins. The whole bench took 973 to 1285 CPU seconds a corner with 3379 devices, and CI's
 total CPU time was 150.1 minutes on the clean-clone run of the circuit's last commit, but 189.3 minutes
-on the next run with the same benches, when the host ran every simulation 20 to 40% slower. The 180-minute
-budget is therefore listed as open in `signoff/pending`.
+on the next run with the same benches, when the host ran every simulation 20 to 40% slower, and 151.7
+minutes on the run after. The 180-minute budget is therefore listed as open in `signoff/pending`.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
 typical and fast_cold: every sample trimmed within 48.68 to 51.79 ohm (`records/resistance_mismatch.txt`).
