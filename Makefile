@@ -25,9 +25,9 @@ rtl-synth: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang --top ludvane_ctrl $(RTL_SOURCES); synth -top ludvane_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH*"
 
-# the logic's own bench: the Icarus testbench, then the logic against the replica model at every corner
+# the logic's own bench at every corner, against the model fitted to that corner's transistors
 logic: rtl
-	$(SIGNOFF) sim $(CONFIG) logic --corner typical --samples 0
+	$(SIGNOFF) sim $(CONFIG) logic --samples 0 -j $(CORES)
 
 # routed flow of the calibration logic, output in build/flow
 flow:

@@ -8,9 +8,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import threading
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +15,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench import ludvane_bench as lb  # noqa: E402
+from bench import model as model_bench  # noqa: E402
+from measure import slice_fit as fit  # noqa: E402
 from measure.wrdata import read_named  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,11 +27,6 @@ COSIM_IMAGE = ROOT / "build" / "rtl" / "ludvane_cosim.vvp"
 LOGIC_INCLUDE = ROOT / "bench" / "lib" / "ludvane_logic.spice"
 TESTBENCH = ROOT / "tests" / "cases" / "ludvane_logic_tb.sv"
 MODEL = ROOT / "model" / "ludvane_tx.va"
-PARAMETERS = ROOT / "records" / "model_parameters.toml"
-LIMITS = ROOT / "signoff" / "ludvane.limits.toml"
-
-CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
-WORKERS = 2
 
 # calibration clock and schedule, in ns
 PERIOD = 10
@@ -54,13 +48,10 @@ OUTPUTS = [f"{bus}{bit}" for bus in BUSES for bit in range(6)] + list(FLAGS) + [
 RESET_STATE = {"applied_p": 32, "applied_n": 32, "trial_p": 32, "trial_n": 32,
                **{flag: 0 for flag in FLAGS}}
 
-print_lock = threading.Lock()
-
 
 def say(*lines):
-    with print_lock:
-        for line in lines:
-            print(line, flush=True)
+    for line in lines:
+        print(line, flush=True)
 
 
 def run_tool(command, workdir, log_name, what):
@@ -113,7 +104,7 @@ def icarus_testbench(workdir):
     return failed, passed + failed, int(unknown[0])
 
 
-# model and corners
+# model fitted at the corner
 
 def half_parameters():
     """names of ludvane_half's parameters, from the model source"""
@@ -124,37 +115,26 @@ def half_parameters():
     return re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)", found.group(1), re.M)
 
 
-def corner_conditions():
-    """supply and temperature of each corner, from the specification's corners"""
-    with LIMITS.open("rb") as file:
-        corners = {corner["name"]: corner for corner in tomllib.load(file).get("corner", [])}
-    missing = [name for name in CORNERS if name not in corners]
-    if missing:
-        raise lb.BenchError(f"{BENCH}: {LIMITS.relative_to(ROOT)} has no corner {', '.join(missing)}")
-    return {name: (float(corners[name]["vdd"]), float(corners[name]["temp"])) for name in CORNERS}
-
-
-def model_parameters(names, conditions):
-    """fitted ludvane_half parameters of each corner, and the codes that the record's transistor search reached"""
-    with PARAMETERS.open("rb") as file:
-        data = tomllib.load(file)
+def fitted_parameters(names, found, vdd):
+    """ludvane_half's parameters as the model bench fits them to this corner's transistor sweeps"""
+    parameters, _ = model_bench.fit_slice(found, vdd)
     # the kind of half is set here, and the input width and off conductance are not fitted
-    fitted = [name for name in names if name not in ("pull_up", "half", "v_width", "g_off")]
-    result, searched = {}, {}
-    for corner in CORNERS:
-        table = data.get(corner)
-        if not isinstance(table, dict):
-            raise lb.BenchError(f"{BENCH}: {PARAMETERS.relative_to(ROOT)} has no table [{corner}]")
-        missing = [name for name in fitted if name not in table]
-        if missing:
-            raise lb.BenchError(f"{BENCH}: [{corner}] of {PARAMETERS.relative_to(ROOT)} lacks {', '.join(missing)}")
-        for name, value in zip(("vdd", "temp"), conditions[corner]):
-            if name in table and abs(float(table[name]) - value) > 1e-9:
-                raise lb.BenchError(f"{BENCH}: [{corner}] of {PARAMETERS.relative_to(ROOT)} was fitted at {name} "
-                                    f"{table[name]}, the corner has {value:g}")
-        result[corner] = {name: float(table[name]) for name in fitted}
-        searched[corner] = tuple(table.get(name) for name in ("code_p", "code_n"))
-    return result, searched
+    wanted = [name for name in names if name not in ("pull_up", "half", "v_width", "g_off")]
+    missing = [name for name in wanted if name not in parameters]
+    if missing:
+        raise lb.BenchError(f"{BENCH}: the model bench's fit gives no {', '.join(missing)}")
+    return {name: float(parameters[name]) for name in wanted}
+
+
+def fit_corner(env, workdir):
+    """the model's half parameters from the slice and replica at this corner, and the codes of a search on them"""
+    vdd = float(env["SIGNOFF_VDD"])
+    say(f"{BENCH}: sweeping the slice under its pre-driver and the replica over every code")
+    found = model_bench.characterise(env, workdir, BENCH)
+    parameters = fitted_parameters(half_parameters(), found, vdd)
+    searched = fit.trim_codes((vdd / 2) / found["zq"], (vdd / 2) / found["copy"],
+                              (vdd / 2) / found["replica_pulldown"])
+    return parameters, searched
 
 
 def compile_model(workdir):
@@ -539,8 +519,9 @@ def code_text(code):
 
 
 def check_run(corner, waves, cases):
-    """every check of one run; returns (lines, failures, checks)"""
+    """every check of one run; returns (lines, failures, checks, the final trial codes of each case)"""
     lines = []
+    codes = []
     tally = {"failures": 0, "checks": 0}
 
     def check(ok, label):
@@ -593,6 +574,7 @@ def check_run(corner, waves, cases):
 
         # compare the codes with the model's
         got_p, got_n, got_err = final["trial_p"], final["trial_n"], final["cal_err"]
+        codes.append((got_p, got_n))
         check(got_p is not None and abs(got_p - expected_p) <= 1,
               f"{case['name']}: pull-up code {code_text(got_p)}, expected {expected_p}")
         check(got_n is not None and abs(got_n - expected_n) <= 1,
@@ -630,18 +612,14 @@ def check_run(corner, waves, cases):
             f"applied {code_text(result[0])}/{code_text(result[1])}, "
             f"{'no cal_done' if cycles is None else f'{cycles} cycles'}: {verdict}")
         applied = result
-    return lines, tally["failures"], tally["checks"]
+    return lines, tally["failures"], tally["checks"], codes
 
 
-def run_corner(corner, vdd, temp, osdi, parameters, searched, workdir):
+def run_corner(corner, vdd, temp, osdi, parameters, workdir):
     """expected codes from the model, then one co-simulation run with every case"""
-    workdir.mkdir(parents=True, exist_ok=True)
     cases = plan_cases(corner, vdd, temp, osdi, parameters, workdir)
     say(*(f"{BENCH} {corner}: {case['name']} expects codes {case['expected'][0]}/{case['expected'][1]}, "
           f"cal_err {case['expected'][2]}" for case in cases))
-    if None not in searched:
-        say(f"{BENCH} {corner}: the model record's transistor search reached {searched[0]}/{searched[1]} "
-            f"against 600 ohm (not judged here)")
 
     include = LOGIC_INCLUDE.read_text()
     if "$ROOT/build/rtl/ludvane_cosim.vvp" not in include:
@@ -659,10 +637,10 @@ def run_corner(corner, vdd, temp, osdi, parameters, searched, workdir):
     waves = Waves(workdir / "cosim.txt", vdd)
     if waves.time[-1] < stop - 1:
         raise lb.BenchError(f"{BENCH}: the run at {corner} stopped at {waves.time[-1]:g} ns")
-    lines, failures, checks = check_run(corner, waves, cases)
+    lines, failures, checks, codes = check_run(corner, waves, cases)
     lines.append(f"{BENCH} {corner}: {failures} of {checks} checks missed")
     say(*lines)
-    return failures, checks
+    return failures, checks, cases[0]["expected"], codes[0]
 
 
 def require(paths):
@@ -672,9 +650,13 @@ def require(paths):
 
 
 def body():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise lb.BenchError(f"{BENCH}: not run by signoff, SIGNOFF_DIR unset")
-    workdir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    env = lb.environment(BENCH)
+    workdir = Path(env["SIGNOFF_DIR"]).resolve()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not corner or temp is None:
+        raise lb.BenchError(f"{BENCH}: not run by signoff at a corner, SIGNOFF_CORNER or SIGNOFF_TEMP unset")
+    vdd, temp = float(env["SIGNOFF_VDD"]), float(temp)
     missing = [tool for tool in ("iverilog", "vvp", "ngspice", "openvaf") if shutil.which(tool) is None]
     if missing:
         raise lb.BenchError(f"{BENCH}: {', '.join(missing)} not on PATH")
@@ -685,31 +667,36 @@ def body():
     print(f"reset_unknown_outputs = {unknown}", flush=True)
 
     # take the compiled logic that the whole bench runs too
-    require([MODEL, PARAMETERS, LIMITS, LOGIC_INCLUDE])
+    require([MODEL, LOGIC_INCLUDE])
     if not COSIM_IMAGE.exists() or any(path.stat().st_mtime > COSIM_IMAGE.stat().st_mtime
                                        for path in COSIM_SOURCES):
         raise lb.BenchError(f"{BENCH}: {COSIM_IMAGE.relative_to(ROOT)} is missing or older than rtl/, "
                             f"run make rtl")
 
-    # run the logic against the replica model at each corner
+    # fit the model's halves to this corner's transistors
+    parameters, searched = fit_corner(env, workdir)
+    say(f"{BENCH} {corner}: fitted R_s {parameters['r_series']:.2f} ohm; PMOS G0 {parameters['g0_p'] * 1e3:.4f} mS, "
+        f"G_lsb {parameters['glsb_p'] * 1e6:.2f} uS, knee {parameters['vk_p']:.4f} V; NMOS G0 "
+        f"{parameters['g0_n'] * 1e3:.4f} mS, G_lsb {parameters['glsb_n'] * 1e6:.2f} uS, knee "
+        f"{parameters['vk_n']:.4f} V",
+        f"{BENCH} {corner}: a search on the transistor sweeps reaches {searched[0]}/{searched[1]} against 600 ohm "
+        f"(not judged here)")
+
+    # run the logic against the replica model
     osdi = compile_model(workdir)
-    conditions = corner_conditions()
-    parameters, searched = model_parameters(half_parameters(), conditions)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_corner, corner, *conditions[corner], osdi, parameters[corner], searched[corner],
-                            workdir / corner) for corner in CORNERS]
-        try:
-            results = [job.result() for job in jobs]
-        except Exception:
-            for job in jobs:
-                job.cancel()
-            raise
-    cosim_failures = sum(failures for failures, _ in results)
-    cosim_checks = sum(checks for _, checks in results)
+    cosim_failures, cosim_checks, expected, simulated = run_corner(corner, vdd, temp, osdi, parameters, workdir)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"{BENCH}: {icarus_failures} of {icarus_checks} Icarus checks and {cosim_failures} of {cosim_checks} "
-        f"co-simulation checks missed, {usage.ru_utime + usage.ru_stime:.1f} CPU seconds in the tools")
+    cpu = usage.ru_utime + usage.ru_stime
+    say(f"{BENCH} {corner}: {icarus_failures} of {icarus_checks} Icarus checks and {cosim_failures} of "
+        f"{cosim_checks} co-simulation checks missed, {cpu:.1f} CPU seconds in the tools")
+    print(f"expected_code_p = {expected[0]}")
+    print(f"expected_code_n = {expected[1]}")
+    # codes between the rails are already a miss and print no figure
+    for name, code in zip(("code_p", "code_n"), simulated):
+        if code is not None:
+            print(f"{name} = {code}")
+    print(f"cpu_seconds = {cpu:.1f}")
     print(f"failures = {icarus_failures + cosim_failures}")
 
 

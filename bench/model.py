@@ -112,16 +112,16 @@ wrdata model_sweep_pulldown.txt i(vpad) v(xslice.drv) i(vmid)
 """
 
 
-def characterise(env, workdir):
+def characterise(env, workdir, bench=BENCH):
     """transistor sweeps of the slice and the replica; currents positive out of the pull-up and into the pull-down"""
-    lb.run(slice_deck(env), "model_slice", workdir, BENCH)
+    lb.run(slice_deck(env), "model_slice", workdir, bench)
     vdd = float(env["SIGNOFF_VDD"])
     found = {}
     code, (pad_up, drive_up, zq, copy) = read_wrdata(workdir / "model_sweep_pullup.txt", 4)
     code_down, (pad_down, drive_down, pulldown) = read_wrdata(workdir / "model_sweep_pulldown.txt", 3)
     for scale in (code, code_down):
         if not np.allclose(scale, np.arange(CODES)):
-            raise lb.BenchError(f"{BENCH}: a code sweep gave {len(scale)} points, not codes 0 to {CODES - 1}")
+            raise lb.BenchError(f"{bench}: a code sweep gave {len(scale)} points, not codes 0 to {CODES - 1}")
     found["r_series"] = fit.series_resistance(np.full(2 * CODES, vdd / 2), np.concatenate([drive_up, drive_down]),
                                               np.concatenate([pad_up, pad_down]))
     found["slice_pullup"], found["slice_pulldown"] = pad_up, -pad_down
@@ -131,7 +131,7 @@ def characterise(env, workdir):
         for iv_code in IV_CODES:
             pad, (current, drive) = read_wrdata(workdir / f"model_iv_{name}_{iv_code}.txt", 2)
             if pad.size != IV_STEPS + 1:
-                raise lb.BenchError(f"{BENCH}: the {name} I-V at code {iv_code} has {pad.size} points")
+                raise lb.BenchError(f"{bench}: the {name} I-V at code {iv_code} has {pad.size} points")
             legs = vdd - drive if name == "pullup" else drive
             found[f"iv_{name}_{iv_code}"] = (pad, legs, current if name == "pullup" else -current)
     return found

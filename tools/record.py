@@ -129,7 +129,7 @@ def sample_statistics(folder, corner, figures):
 
 
 def model_parameters(corners):
-    """the fitted parameters that each corner's run kept, as one TOML file for the benches that use the model"""
+    """the fitted parameters that each corner's run kept, as one TOML file for the record"""
     limits = tomllib.loads((ROOT / "signoff/ludvane.limits.toml").read_text())
     conditions = {corner["name"]: corner for corner in limits["corner"]}
     lines = [f"# Made by `python3 tools/record.py model_parameters` on {datetime.date.today()}: the Verilog-A model's "
