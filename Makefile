@@ -97,7 +97,7 @@ apply-midstream: rtl core-netlist
 
 # the corner crossings, once before the corners count as closed
 crossings: rtl core-netlist
-	for bench in slice_sweep comparator resistance levels drive; do $(PYTHON) tools/record.py crossing_$$bench || exit 1; done
+	for bench in slice_sweep comparator comparator_timing resistance levels drive; do $(PYTHON) tools/record.py crossing_$$bench || exit 1; done
 
 whole-crossing: rtl core-netlist
 	$(PYTHON) tools/record.py whole_crossing

@@ -1,53 +1,35 @@
 Ludvane comparator offset search
 .options num_threads=1 method=gear reltol=1e-4
 
+.include bench/lib/ludvane_comparator_fixture.spice
+
 * supply each block from its own source
 vsupply vdd 0 {vdd}
 vsupply_cmp vdd_cmp 0 {vdd}
 vsupply_ref vdd_ref 0 {vdd}
 vground vss 0 0
 
-* drive the clock and enables through kit buffers
+* clock and enables
 * cal_clk starts high, so the operating point is the precharge state
 vclk clk_src 0 pulse({vdd} 0 5n 40p 40p 4.96n 10n)
 ven en_src 0 dc {vdd}
 vref_on vref_en_src 0 dc {vdd}
 vcal_on cal_en_src 0 dc {vdd}
-xbuf_clk cal_clk clk_src vdd vss sg13g2_buf_1
-xbuf_en cmp_en en_src vdd vss sg13g2_buf_1
-xbuf_ref vref_en vref_en_src vdd vss sg13g2_buf_1
-xbuf_cal cal_en_p cal_en_src vdd vss sg13g2_buf_4
 
-* model zq as a searched source behind 300 ohm and 250 fF
-* estep adds a +-1 V pattern, scaled to +-1 mV only while the decision is timed
+* zq searched as a source, mid held at VDD/2
 vzq zq_set 0 dc {vdd/2}
 vpattern pattern 0 pwl(0 -1 10.5n -1 10.6n 1 20.5n 1 20.6n -1)
-estep zq_src zq_set pattern 0 0
-rzq zq_src zq 300
-czq zq 0 250f
-
-* model mid on the selector's off path
 vmid mid_src 0 dc {vdd/2}
-rmid mid_src mid 300
-cmid mid 0 250f
-* the real zq/mid selector in ludvane_replica_drive, set as in the PMOS search
-* cal_en_p high and cal_en_nb high with zq selected, trial and applied codes low
-xsel zq mid inp vss vss vss vss vss vss vss vss vss vss vss vss cal_en_p vdd vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss
-+ rp0 rp1 rp2 rp3 rp4 rp5 rp6 rn0 rn1 rn2 rn3 rn4 rn5 rn6
-+ cp0 cp1 cp2 cp3 cp4 cp5 cnb0 cnb1 cnb2 cnb3 cnb4 cnb5 branch_en vdd vss ludvane_replica_drive
 
-* reference and comparator
-xref vref vref_en vdd_ref vss ludvane_vref
-xdut inp vref cal_clk cmp_en cmp_out vdd_cmp vss ludvane_comparator
-xload cmp_load cmp_out vdd vss sg13g2_buf_1
+xfixture zq_set pattern mid_src clk_src en_src vref_en_src cal_en_src inp vref cal_clk cmp_out
++ vdd vdd_cmp vdd_ref vss ludvane_comparator_fixture
 
 * start with cmp_out low
-.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+.ic v(xfixture.xdut.q)=0 v(xfixture.xdut.qb)={vdd}
 
 .control
 set num_threads=1
-save v(cal_clk) v(cmp_out) v(vref) v(vdd) i(vsupply_cmp) i(vsupply_ref)
+save v(cal_clk) v(cmp_out) v(vref) v(vdd)
 
 * read the reference before the first strobe
 * The reference and the search steps take a 100 ps print step, so the step control alone sets the
@@ -62,15 +44,6 @@ let vref_error_mv = 1000*(vref_dc - vdd_half)
 print vref_error_mv
 set vdd_half = "$&vdd_half"
 set vref_dc = "$&vref_dc"
-
-* read the supply currents over two strobes
-tran 10p 20n
-let last = length(time) - 1
-let charge_cmp = integ(i(vsupply_cmp))
-let charge_ref = integ(i(vsupply_ref))
-let comparator_ua = -1e6*charge_cmp[last]/time[last]
-let reference_ua = -1e6*charge_ref[last]/time[last]
-print comparator_ua reference_ua
 
 * search inp-vref over +-51.2 mV in 11 halvings, reading cmp_out as the second strobe ends
 set lo = -0.0512
@@ -100,35 +73,5 @@ if at_limit gt 0
   echo "warning: the trip point lies outside +-51.2 mV, so offset_mv is clipped"
 end
 
-* time the decision with 1 mV either side of the trip point
-* The second strobe sees +1 mV and the third -1 mV. A missing edge leaves a delay near 1e9 ns.
-echo "timing the decision at 1 mV"
-let vin = $vref_dc + offset_mv/1000
-alter vzq dc = vin
-alter @estep[gain] = 0.001
-tran 5p 30n
-let clk_low = v(cal_clk) lt $vdd_half
-let out_high = v(cmp_out) gt $vdd_half
-let strobe_2 = vecmin(time + (1 - clk_low) + (time lt 12n))
-let rise_2 = vecmin(time + (1 - out_high) + (time lt 12n))
-let strobe_3 = vecmin(time + (1 - clk_low) + (time lt 22n))
-let fall_3 = vecmin(time + out_high + (time lt 22n))
-let decision_ns = 1e9*max(rise_2 - strobe_2, fall_3 - strobe_3)
-print decision_ns
-alter @estep[gain] = 0
-
-* read the supply with both blocks disabled and the clock running, after 40 ns to settle
-* The replica is off when idle, so zq and mid fall to vss.
-echo "reading the idle current"
-alter ven dc = 0
-alter vref_on dc = 0
-alter vcal_on dc = 0
-alter vzq dc = 0
-alter vmid dc = 0
-tran 10p 60n
-let last = length(time) - 1
-let charge_idle = integ((i(vsupply_cmp) + i(vsupply_ref))*(time gt 40n))
-let idle_na = -1e9*charge_idle[last]/20n
-print idle_na
 .endc
 .end

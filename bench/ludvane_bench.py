@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -63,7 +64,11 @@ def run(deck_text, name, workdir, bench):
     deck.write_text(deck_text)
     log = Path(workdir) / f"{name}.log"
     print(f"{bench}: running {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"{bench}: {name} took {seconds:.1f} CPU seconds", flush=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"{bench}: ngspice failed on {name}, see {log}")

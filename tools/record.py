@@ -52,7 +52,7 @@ RUNS["apply_skew"] = (RECORDS, "apply_skew", "the twelve applied-code lines at a
                       ["slow_cold", "typical", "slow_hot", "fast_cold"], 0)
 RUNS["whole_crossing"] = (CROSSINGS, "whole", "the whole circuit at the fast, hot and low-supply crossing", [],
                           ["fast_hot_low"], 0)
-for bench in ("slice_sweep", "comparator", "resistance", "levels", "drive"):
+for bench in ("slice_sweep", "comparator", "comparator_timing", "resistance", "levels", "drive"):
     RUNS[f"crossing_{bench}"] = (CROSSINGS, bench, f"the {bench} bench at the corner crossings", [],
                                  CROSSING_CORNERS, 0)
 
