@@ -99,7 +99,7 @@ save v(farp) v(farn) v(padp) v(padn) v(vdd) v(vss) v(cal_req) v(cal_done) v(cal_
 save v(xtop.vref) v(xtop.mid)
 save v(applied_p0) v(applied_p1) v(applied_p2) v(applied_p3) v(applied_p4) v(applied_p5)
 save v(applied_n0) v(applied_n1) v(applied_n2) v(applied_n3) v(applied_n4) v(applied_n5)
-tran 10p 286n 0 100p
+tran 10p 286n 0 1n
 rusage accept traniter trantime
 let supply = @vdd[dc]
 let half = supply/2
