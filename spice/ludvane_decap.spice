@@ -28,8 +28,9 @@ XC19 vdd vss cap_cmim w=30u l=30u
 
 * direct MOS bank
 * NMOS in inversion, gate on vdd: 57 devices of 200 um x 1 um, 145 pF at 12.7 fF/um2, 0.5 nA/um2 of
-* gate leakage at typical. The 1 um length keeps the channel's own resistance near 0.1 ohm per
-* device so that it charges within a UI.
+* gate leakage at typical. Each device's channel is 15.5 ohm from end to end (an operating point at
+* typical with 10 mV across it), and its gate charge sees about a twelfth of that through the
+* distributed channel, so each device charges in about 3 ps, well within a UI.
 XMN vdd vss vss vss sg13_lv_nmos w=200u l=1u ng=100 m=57
 
 * damped bank
