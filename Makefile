@@ -136,7 +136,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CORE := build/layout
 
-.PHONY: core core-layout core-netlist core-signoff core-png
+.PHONY: core core-layout core-netlist core-signoff core-wiring core-png
 
 core: core-netlist
 
@@ -164,6 +164,10 @@ $(CORE)/ludvane_core.spice: $(CORE)/ludvane_core_flat.spice layout/merge_fingers
 
 core-signoff: core-netlist
 	$(SIGNOFF) run signoff/core.toml
+
+# the drawn core's current paths extracted with resistance, at one corner
+core-wiring: core-netlist
+	$(SIGNOFF) sim signoff/core.toml core_wiring --corner $(CORNER)
 
 core-png: core-layout
 	klayout -zz -r layout/picture.py -rd gds=$(CORE)/ludvane_core.gds -rd png=doc/core_layout.png

@@ -223,3 +223,24 @@ CI's CPU time over its budget
    search is judged. By their output steps (10 ps over 20 ns, 5 ps over 30 ns, 10 ps over 60 ns) they
    take at least 14,000 timepoints against some 3,300 for the eleven search steps, so most of that
    bench's time; the deck was not profiled.
+
+Single via cuts in the drawn core's current paths
+   The drawn core reached the Metal5 trunk from the upper head of R_s through one cut each of Via2, Via3
+   and Via4, and each row's drain stack was one cut a level. The capacitance-only extraction that the
+   benches simulate shows none of it. A slice column clipped from the layout and extracted with resistance
+   measured about 45 ohm of wiring at typical, so slow_hot could no longer trim to 600 ohm, and the single
+   cuts carried up to 1.1 mA against the 0.2 mA that a cut takes at 125 C. Every current path now runs on
+   via arrays sized from its current: plates over each head of R_s with 63 Via1, 136 Via2 and Via3 and
+   128 (trunk) or 80 (pad) Via4 cuts, 16 TopVia1 and 9 TopVia2 cuts under the pad's head, P drains on
+   pads and Metal3 and Metal4 bars on the four free gate tracks, N drains on one bar at the row end with
+   3 cuts a level a row, a Metal2 strap on the P sources, a widened N ring, spine arrays at each ring and
+   the vss stacks up the N block where the replica capacitor allows. The replica's columns are drawn by
+   the same code. ``bench/core_wiring.py`` clips a slice column and the replica's three columns, extracts
+   each with resistance and compares it with the signed-off netlist. At the trim the wiring adds 5.5 ohm
+   at typical and 13.1 ohm at slow_hot pulling up (13 ohm at slow_hot takes every cut at the process
+   maximum and the wiring at 3.5e-3/K), the replica differs from a slice by -0.12 to +0.54 ohm, and the
+   worst current is 0.87 of its 125 C limit (sign-off run of ``signoff/core.toml``, extracted layout).
+   The series row of 6 ohm is still open: about 2.3 ohm at typical and 7 at slow_hot lie in the
+   resistors that end at the devices' own contacts, and the cuts at their maximum give the rest. The
+   arrays raised each slice's extracted drain-node capacitance from 66 to 127 fF and its gate nets' by
+   0.1 to 4.9 fF.

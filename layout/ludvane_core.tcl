@@ -91,6 +91,27 @@ dict set row(n) gate_via 0.065
 dict set row(n) gate_pad {-0.16 0.26}
 dict set row(n) stack 11
 
+# Current paths, offsets from the row centre
+# A slice carries up to 1.375 mA (a post slice of the 6 dB setting against the pad on a repeated bit,
+# fast_cold), one row up to about 0.65 mA (the base leg's 11 P fingers near code 0). At 125 C a cut of
+# Via1 to Via4 takes 0.2 mA, Metal1 narrower than 0.36 um 0.18 mA, Metal2 to Metal5 narrower than
+# 0.3 um 0.3 mA and wider 1 mA/um.
+# P drains rise on each free track through 2 Via2 cuts and Metal3 and Metal4 bars, and P sources
+# leave on a Metal2 strap that the drain bars would cross on Metal2. The N drains reach one bar, at
+# the row end, on a line that widens to 0.685 um (0.37 mA) over its last 1.3 um, where it carries the
+# whole row and runs less than 1 um beside a middle-node line. The N ring's Metal1 is 0.405 um wide.
+dict set row(p) line_m2 {-0.245 -0.045}
+dict set row(p) bars {2 4 6 8}
+dict set row(p) bar_metal {-0.245 0.59}
+dict set row(p) bar_via {-0.195 0.54}
+dict set row(p) rail_m2 {-0.75 -0.455}
+dict set row(n) line_m2 {-0.665 -0.465}
+dict set row(n) fat_m2 {-1.085 -1.15}
+dict set row(n) bars {11}
+dict set row(n) bar_metal {-1.15 -0.03}
+dict set row(n) bar_via {-1.1 -0.07}
+dict set row(n) rail_m1 {-1.295 -0.89}
+
 # Rows, bottom to top
 # A piece is a leg's gate (its binary weight) and its fingers. N fingers come in units of two in series
 # around the leg's middle node. The half unit sits at a row end so that the replica's copy of it can
@@ -175,16 +196,43 @@ proc draw_row {kind y pieces} {
         }
     }
 
-    # Drain line and its stack to the trunk
+    # Rail strap on the P sources, or the N ring widened
+    if {$kind eq "p"} {
+        lassign $rail_m2 low high
+        rect m2 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
+        # one cut a source strip: two fingers, 0.12 mA at most
+        foreach net $strips x $xs {
+            if {$net eq $rail} {via via1 $x [expr {$y + ($low + $high) / 2}]}
+        }
+    } else {
+        lassign $rail_m1 low high
+        rect m1 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
+    }
+
+    # Drain line, and its pads up to the drain bars
     if {[llength $drains]} {
         set line_y [expr {$y + $ysd + $drv_via}]
         set left [expr {min([lindex $drains 0] - 0.145, $stack_x - 0.18)}]
         set right [expr {max([lindex $drains end] + 0.145, $stack_x + 0.18)}]
-        rect m2 $left [expr {$line_y - 0.1}] $right [expr {$line_y + 0.1}]
+        lassign $line_m2 low high
+        rect m2 $left [expr {$y + $low}] $right [expr {$y + $high}]
+        if {[info exists fat_m2]} {
+            rect m2 [expr {$stack_x + [lindex $fat_m2 0]}] [expr {$y + [lindex $fat_m2 1]}] $right [expr {$y + $high}]
+        }
         foreach x $drains {via via1 $x $line_y}
-        rect m3 [expr {$stack_x - 0.18}] [expr {$line_y - 0.21}] [expr {$stack_x + 0.18}] [expr {$line_y + 0.21}]
-        rect m4 [expr {$stack_x - 0.18}] [expr {$line_y - 0.21}] [expr {$stack_x + 0.18}] [expr {$line_y + 0.21}]
-        foreach layer {via2 via3 via4} {via $layer $stack_x $line_y}
+        foreach t $bars {
+            set x [expr {$gate0 + $t * $pitch}]
+            if {$x < $left || $x > $right} continue
+            set top [expr {$y + $high}]
+            if {$kind eq "p"} {
+                set top [expr {$y + $yg + $gate_via + [lindex $gate_pad 1]}]
+                set middle [expr {($y + $low + $top) / 2}]
+                rect m2 [expr {$x - 0.19}] [expr {$y + $low}] [expr {$x + 0.19}] $top
+                # 2 cuts: 0.33 mA at most, the strips from here halfway to the next pads
+                rect via2 [expr {$x - 0.105}] [expr {$middle - 0.305}] [expr {$x + 0.105}] [expr {$middle + 0.305}]
+            }
+            lappend ::bar_rows($kind,$t) $y
+        }
     }
 
     # Middle node lines, and their stacks to the node tracks
@@ -262,6 +310,36 @@ proc draw_block {kind bottom what track_low track_high} {
     }
     set gate0 [dict get $row($kind) gate0]
     set step [dict get $row($kind) pitch]
+
+    # Drain bars, from the lowest drain line to the highest, with the cuts of each row beside it
+    # A P row's pads take 2 cuts a level on each bar they reach (up to 0.33 mA a bar). An N row takes 3
+    # on its one bar (0.12 mA a cut at 0.37 mA). The cuts stop short of the next row's, so that each
+    # row's current rises where it joins the bar.
+    lassign [dict get $row($kind) bar_metal] metal_low metal_high
+    lassign [dict get $row($kind) bar_via] via_low via_high
+    foreach t [dict get $row($kind) bars] {
+        if {![info exists ::bar_rows($kind,$t)]} continue
+        set ys $::bar_rows($kind,$t)
+        unset ::bar_rows($kind,$t)
+        set low [expr {[tcl::mathfunc::min {*}$ys] + $metal_low}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + $metal_high}]
+        set x [expr {$gate0 + $t * $step}]
+        if {$kind eq "p"} {
+            foreach layer {m3 m4} {rect $layer [expr {$x - 0.19}] $low [expr {$x + 0.19}] $high}
+            set vias [list via3 [expr {$x - 0.105}] [expr {$x + 0.105}] via4 [expr {$x - 0.105}] [expr {$x + 0.105}]]
+        } else {
+            # Metal2 starts 0.21 um past the longest middle-node line. Metal3 and Metal4, wider than
+            # 0.39 um, keep 0.24 um from the spines and the last gate track.
+            rect m2 [expr {$x + 0.07}] $low [expr {$x + 0.405}] $high
+            rect m3 [expr {$x - 0.18}] $low [expr {$x + 0.405}] $high
+            rect m4 [expr {$x - 0.2}] $low [expr {$x + 0.405}] $high
+            set vias [list via2 [expr {$x + 0.15}] [expr {$x + 0.36}] via3 [expr {$x - 0.105}] [expr {$x + 0.105}] \
+                via4 [expr {$x - 0.035}] [expr {$x + 0.175}]]
+        }
+        foreach y $ys {
+            foreach {layer x1 x2} $vias {rect $layer $x1 [expr {$y + $via_low}] $x2 [expr {$y + $via_high}]}
+        }
+    }
     dict for {net heights} $rows_of {
         if {![info exists track($kind,$net)]} continue
         set x [expr {$gate0 + $track($kind,$net) * $step}]
@@ -289,15 +367,33 @@ proc draw_resistor {y role} {
         rect m1 -1.98 [expr {$y - 4.07}] 1.98 [expr {$low + 0.185}]
         return
     }
-    rect m2 1.9 [expr {$top - 0.185}] 3.18 [expr {$top + 0.185}]
-    foreach layer {m3 m4} {rect $layer 2.82 [expr {$top - 0.21}] 3.18 [expr {$top + 0.21}]}
-    foreach layer {via2 via3 via4} {via $layer 3.0 $top}
-    foreach layer {m3 m4} {rect $layer -1.93 [expr {$low - 0.185}] 1.93 [expr {$low + 0.185}]}
-    rect m5 -1.93 [expr {$low - 0.31}] 1.25 [expr {$low + 0.31}]
-    foreach layer {via2 via3 via4} {via $layer -0.35 $low 1.35}
-    rect m6 -1.25 [expr {$low - 0.95}] 0.65 [expr {$low + 0.95}]
-    rect via5 -0.61 [expr {$low - 0.31}] 0.01 [expr {$low + 0.31}]
-    if {$role eq "pad"} {rect via6 -1.25 [expr {$low - 0.95}] 0.65 [expr {$low + 0.95}]}
+
+    # Head plates over half the body and the column's width
+    # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). Metal2 to Metal4 take 136
+    # Via2 and Via3 cuts (8 x 17), and Via4 128 at the trunk's head and 80 at the pad's, whose Metal5
+    # leaves the trunk its way past. 1.375 mA is then 0.02 mA a cut, and a head's cuts 0.8 ohm at
+    # 20 ohm a cut.
+    foreach side {1 -1} {
+        set right [expr {$side > 0 ? 3.38 : 1.25}]
+        band m1 -1.98 1.98 $y $side 0.3 3.2
+        band via1 -1.88 1.88 $y $side 0.35 2.93
+        foreach layer {m2 m3 m4} {band $layer -3.5 3.5 $y $side 0.3 3.75}
+        foreach layer {via2 via3} {band $layer -3.4 3.4 $y $side 0.35 3.7}
+        band m5 -3.38 $right $y $side 0.3 3.75
+        band via4 -3.28 [expr {$right - 0.1}] $y $side 0.35 3.7
+    }
+
+    # TopVia1 and TopVia2 under the pad's head
+    # 16 TopVia1 cuts (0.09 mA each against 0.7 mA, 0.25 ohm at 4 ohm a cut) and 9 TopVia2 cuts
+    # (0.24 ohm at 2.2 ohm a cut). TopMetal1 keeps 1.9 um from the next column's plate.
+    band via5 -2.6 1.15 $y -1 0.4 3.65
+    band m6 -3.2 2.75 $y -1 0.1 6.45
+    if {$role eq "pad"} {band via6 -3.15 2.67 $y -1 0.58 6.4}
+}
+
+# Paint a rectangle at heights a to b from y, above it for side 1 and below for side -1
+proc band {layer x1 x2 y side a b} {
+    rect $layer $x1 [expr {min($y + $side * $a, $y + $side * $b)}] $x2 [expr {max($y + $side * $a, $y + $side * $b)}]
 }
 
 # Draw one column: its pull-up block, R_s and pull-down block
@@ -311,9 +407,20 @@ proc draw_column {name up role down} {
     rect m1 -2.0 $n_top 2.0 [expr {$r_y - 3.91}]
     set low [expr {$r_y + 3.28 - 0.3}]
     set high [expr {$r_y + 3.28 + 0.3}]
-    if {$down ne "dummy"} {set low [expr {[dict get $row(n) ring] + [dict get $row(n) ysd] + [dict get $row(n) drv_via] - 0.3}]}
+    if {$down ne "dummy"} {set low [expr {[dict get $row(n) ring] + [lindex [dict get $row(n) bar_metal] 0]}]}
     if {$up ne "dummy"} {set high [expr {$p_y + ($rows(p) - 1) * $pitch(p) + [dict get $row(p) ysd] + [dict get $row(p) drv_via] + 0.3}]}
-    if {$role ne "dummy"} {rect m5 1.5 $low 3.35 $high}
+    if {$role eq "dummy"} return
+
+    # Trunk, widened over the P block's drain bars
+    # 1.88 um of Metal5 at its narrowest, past the pad's head: 1.375 mA against 1.88 mA. Over the N
+    # block it stays narrow: widened to the column it took 0.3 ohm off the pull-down and added 18 fF
+    # to the drain node.
+    rect m5 1.5 $low 3.38 $high
+    if {$up ne "dummy"} {
+        set left [expr {[dict get $row(p) gate0] + [tcl::mathfunc::min {*}[dict get $row(p) bars]] * [dict get $row(p) pitch] - 0.24}]
+        set top [expr {$p_y + ($rows(p) - 1) * $pitch(p) + [dict get $row(p) yg] + [dict get $row(p) gate_via] + [lindex [dict get $row(p) gate_pad] 1]}]
+        rect m5 $left [expr {$p_y + [lindex [dict get $row(p) line_m2] 0]}] 3.38 $top
+    }
 }
 
 puts "ludvane_core: drawing the columns"
@@ -342,22 +449,38 @@ set centre [expr {($columns - 1) * $column / 2.0}]
 
 # Rail spines on the shared ring sides
 # Each side of a column carries its block's rail up to Metal5, and to the top metals where the rail's
-# bus lies above it. The vss stacks stop 1.8 um below the replica capacitor's TopMetal1 plate.
+# bus lies above it. Near the replica capacitor the vss stacks stop 1.8 um below its TopMetal1 plate.
+# Via1 to Via4 come in one array for each ring that meets the spine, 4 cuts (N) or 3 (P) a level
+# around it: half a row's current, 0.33 mA at most, is 0.11 mA a cut. TopVia1 comes in arrays too,
+# 2 cuts an N row or 3 every two P rows, so that the current climbs the spine where it enters; one
+# long array would be one contact to the extraction.
 set cap_y 14.6
-set spans [list vss 0 $n_top 0.5 [expr {$cap_y - 5.8 - 1.8}] \
-    vdd [expr {$p_y - [dict get $row(p) ring]}] $p_top $p_y [expr {$p_top - 0.8}]]
+set cap_x [expr {($slice_of(5) + 1.5) * $column}]
+set bus [expr {($edge_high - $edge_low - 10.0) / 3}]
+array set bus_top [list vss [expr {$edge_low + $bus}] vdd $edge_high]
 for {set c 0} {$c <= $columns} {incr c} {
     set x [expr {$c * $column - $ring_x}]
-    foreach {net low high stack_low stack_high} $spans {
+
+    # Elsewhere the vss stack climbs the N block to 1.64 um below the heads' TopMetal1.
+    set vss_top [expr {abs($x - $cap_x) < 6.6 + 1.64 + 0.95 ? $cap_y - 5.8 - 1.8 : $r_y - 6.45 - 1.64}]
+    set spans [list vss 0 $n_top 0.5 $vss_top $pitch(n) \
+        vdd [expr {$p_y - [dict get $row(p) ring]}] $p_top $p_y [expr {$p_top - 0.8}] $pitch(p)]
+    foreach {net low high stack_low stack_high step} $spans {
+        set top_step [expr {$step < 1.9 ? 2 * $step : $step}]
         rect m1 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
         foreach layer {m2 m3 m4} {rect $layer [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high}
         rect m5 [expr {$x - 0.31}] $low [expr {$x + 0.31}] $high
-        foreach layer {via1 via2 via3 via4} {
-            rect $layer [expr {$x - 0.1}] [expr {$low + 0.2}] [expr {$x + 0.1}] [expr {$high - 0.2}]
+        for {set ring $low} {$ring < $high + 0.01} {set ring [expr {$ring + $step}]} {
+            set bottom [expr {max($ring - $step / 2 + 0.12, $low + 0.2)}]
+            set top [expr {min($ring + $step / 2 - 0.12, $high - 0.2)}]
+            foreach layer {via1 via2 via3 via4} {rect $layer [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top}
         }
         rect m6 [expr {$x - 0.95}] $stack_low [expr {$x + 0.95}] $stack_high
-        rect via5 [expr {$x - 0.31}] [expr {$stack_low + 0.32}] [expr {$x + 0.31}] [expr {$stack_high - 0.32}]
-        rect via6 [expr {$x - 0.95}] $stack_low [expr {$x + 0.95}] $stack_high
+        for {set from [expr {$stack_low + 0.32}]} {$from < $stack_high - 0.94} {set from [expr {$from + $top_step}]} {
+            set to [expr {min($from + $top_step - 0.24, $stack_high - 0.32)}]
+            rect via5 [expr {$x - 0.31}] $from [expr {$x + 0.31}] $to
+        }
+        rect via6 [expr {$x - 0.95}] $stack_low [expr {$x + 0.95}] [expr {min($stack_high, $bus_top($net))}]
     }
 }
 
@@ -366,7 +489,6 @@ for {set c 0} {$c <= $columns} {incr c} {
 # centre. At the kit's 11 mohm/sq, the 55.0 um from the centre pin to the farthest slice are 3.73
 # squares or 0.041 ohm. What the twelve slices share, the sum over the bus of each segment's
 # resistance times the square of its share of their current, is 0.010 ohm. Vias are not shared.
-set bus [expr {($edge_high - $edge_low - 10.0) / 3}]
 foreach {net low} [list vss $edge_low pad [expr {$edge_low + $bus + 5}] vdd [expr {$edge_high - $bus}]] {
     set high [expr {$low + $bus}]
     set bus_y($net) [expr {($low + $high) / 2}]
@@ -384,7 +506,6 @@ puts [format "ludvane_core: buses %.1f um wide, %.2f squares to the farthest sli
 
 # Replica load on mid
 # Over the replica's dummy pull-downs, where its Metal5 plate meets the vss spine between them.
-set cap_x [expr {($slice_of(5) + 1.5) * $column}]
 place $capacitor $cap_x $cap_y
 set zq_x [expr {($slice_of(5) + 1) * $column}]
 set copy_x [expr {$zq_x + $column}]
