@@ -73,5 +73,8 @@ if at_limit gt 0
   echo "warning: the trip point lies outside +-51.2 mV, so offset_mv is clipped"
 end
 
+
+* report the analyses' CPU time
+rusage time
 .endc
 .end

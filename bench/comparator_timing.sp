@@ -112,5 +112,8 @@ let last = length(time) - 1
 let charge_idle = integ((i(vsupply_cmp) + i(vsupply_ref))*(time gt 40n))
 let idle_na = -1e9*charge_idle[last]/20n
 print idle_na
+
+* report the analyses' CPU time
+rusage time
 .endc
 .end

@@ -122,5 +122,8 @@ if runs = 128
 else
   echo "only $&runs of 128 codes gave a capacitance"
 end
+
+* report the analyses' CPU time
+rusage time
 .endc
 .end

@@ -171,5 +171,8 @@ print padp_rise_ps padp_fall_ps padn_rise_ps padn_fall_ps
 set wr_vecnames
 set wr_singlescale
 wrdata drive.txt v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(xdp.s0) v(xdp.t0) v(xdp.u0) v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1) v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n) v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(xpdp.b3) v(xpdp.b4) v(xpdp.db) v(padp) v(padn) v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
+
+* report the analyses' CPU time
+rusage time
 .endc
 .end

@@ -148,6 +148,9 @@ def body():
     print(f"route_violations = {violations}")
     print(f"cell_count = {info['cells']:.0f}")
     print(f"die_area_um2 = {info['die_area_um2']:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {own.ru_utime + own.ru_stime + used.ru_utime + used.ru_stime:.1f}")
 
 
 def main():

@@ -696,7 +696,6 @@ def body():
     for name, code in zip(("code_p", "code_n"), simulated):
         if code is not None:
             print(f"{name} = {code}")
-    print(f"cpu_seconds = {cpu:.1f}")
     print(f"failures = {icarus_failures + cosim_failures}")
 
 

@@ -330,3 +330,11 @@ def main(bench, body):
     except (BenchError, ValueError) as error:
         print(error, file=sys.stderr)
         sys.exit(1)
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
+
+
+def cpu_seconds():
+    """CPU time of this process and every simulation that it has run"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

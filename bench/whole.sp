@@ -189,5 +189,8 @@ let far = v(farp) - v(farn)
 wrdata far.txt far
 wrdata pads.txt v(padp) v(padn)
 wrdata supply.txt die
+
+* report the analyses' CPU time
+rusage time
 .endc
 .end
