@@ -10,7 +10,7 @@ RTL_SOURCES := rtl/ludvane_cal.sv rtl/ludvane_ctrl.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/ludvane_cosim.sv
 
 .PHONY: all rtl rtl-synth flow logic test signoff whole bench-lib slice-sweep records zq-open zq-short apply-midstream branch-one-half branch-apply crossings \
-        resistance-mismatch comparator-mismatch comparator-noise apply-skew whole-crossing plots clean
+        resistance-mismatch comparator-mismatch comparator-noise apply-skew whole-crossing power-floor plots clean
 
 all: rtl
 
@@ -81,7 +81,7 @@ bench-lib:
 
 # recorded runs, outside CI
 records: slice-sweep zq-open zq-short apply-midstream crossings whole-crossing apply-skew resistance-mismatch \
-         comparator-mismatch comparator-noise model-records branch-one-half branch-apply
+         comparator-mismatch comparator-noise model-records branch-one-half branch-apply power-floor
 
 slice-sweep:
 	$(PYTHON) tools/record.py slice_sweep
@@ -123,6 +123,10 @@ branch-one-half: core-netlist
 # an apply edge that needs the taper branch, with the data low
 branch-apply:
 	$(PYTHON) tools/record.py branch_apply
+
+# the power bench with ideal leg-gate drivers, the least spread that the slices' gates allow
+power-floor:
+	$(PYTHON) tools/record.py power_floor
 
 # datasheet plots from the last slice sweep and whole run; needs matplotlib
 plots:

@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 """Ludvane taper branch bench: bit 3 or bit 5 set in one half alone
 
-The 8 and 32-unit legs hang on a taper branch that runs only while branch_en is high, and branch_en is
-the OR of bits 3 and 5 of both halves. If it followed one half only, the other half's leg would be on
-by its code but deaf to the data. Here each half in turn sets bit 3 or bit 5 alone, and its pull-up
-and pull-down, pads forced to VDD/2 with the data high and then low, are set against the same code
-with the bit set in both halves (branch surely on); the half without the bit is set against both
-halves without it (branch off). A deaf leg would move a resistance by ohms; the bench prints the
-largest change.
+The 32-unit legs hang on a taper branch that runs only while branch_en is high, and branch_en is the
+OR of bit 5 of both halves. If it followed one half only, the other half's leg would be on by its code
+but deaf to the data. The 8-unit legs each have a chain of their own, gated by their half's bit 3, which
+must serve that half alone. Here each half in turn sets bit 3 or bit 5 alone, and its pull-up and
+pull-down, pads forced to VDD/2 with the data high and then low, are set against the same code with the
+bit set in both halves; the half without the bit is set against both halves without it. A deaf leg
+would move a resistance by ohms; the bench prints the largest change.
 """
 
 import sys

@@ -1,15 +1,16 @@
 Ludvane taper branch at an apply edge that starts it
 .options num_threads=1 method=gear reltol=1e-4
 * The logic launches all twelve applied bits from one register on one edge at 2 ns, from code 20 to
-* code 40 in both halves: bits 2 and 4 clear, and bits 3 and 5, whose 8 and 32-unit legs hang on the
-* taper branch, set. The trial code already holds 40, the search's result, as the logic's trial register
-* does for at least one clock period before Apply; it turns to 20 at 3 ns, as a later search would, and
-* the applied code follows at 4 ns. The data are held low, so the pull-down legs are on. While the
-* branch stands still its output db holds the pull-up state, so a branch that started late would let
-* the pull-up half's new legs see a pull-up, and keep the pull-down half's new legs off, for a while
-* after the edge. The bench reads that at the 32 and 8-unit leg gates of one pre-driver, against the
-* main path's 16-unit leg. Each bit reaches the analog through the kit cell that ludvane_top uses, and
-* its line runs to the code input of all 24 pre-drivers, as in the apply-skew bench.
+* code 40 in both halves: bits 2 and 4 clear, and bits 3 and 5 set. The 32-unit legs of bit 5 hang on
+* the taper branch, and the 8-unit legs of bit 3 on a chain of their own that the code line gates. The
+* trial code already holds 40, the search's result, as the logic's trial register does for at least one
+* clock period before Apply; it turns to 20 at 3 ns, as a later search would, and the applied code
+* follows at 4 ns. The data are held low, so the pull-down legs are on. While the branch stands still its
+* output db holds the pull-up state, so a branch that started late would let the pull-up half's new
+* 32-unit leg see a pull-up, and keep the pull-down half's new 32-unit leg off, for a while after the
+* edge. The bench reads that at the 32 and 8-unit leg gates of one pre-driver, against the 16-unit leg,
+* whose chain turns off at the same edge. Each bit reaches the analog through the kit cell that
+* ludvane_top uses, and its line runs to the code input of all 24 pre-drivers, as in the apply-skew bench.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vfall fall 0 pwl(0 {vdd} 2n {vdd} 2.03n 0 4n 0 4.03n {vdd})
@@ -112,8 +113,7 @@ meas tran t_cnb5 when v(cnb5)=half fall=1
 meas tran t_cnb4 when v(cnb4)=half rise=1
 * the enable around the apply edge, before the trial code changes
 meas tran branch_en_lowest min v(branch_en) from=1.5n to=2.9n
-* the pull-down half: the 32 and 8-unit legs turn on at the edge, the 16-unit leg, on the main path,
-* turns off
+* the pull-down half: the 32 and 8-unit legs turn on at the edge, the 16-unit leg turns off
 meas tran t_gn6_on when v(gn0_6)=half rise=1
 meas tran t_gn4_on when v(gn0_4)=half rise=1
 meas tran t_gn5_off when v(gn0_5)=half fall=1

@@ -4,10 +4,11 @@ Ludvane data path and pre-driver edges under PRBS7
 * at the mux dummies and failed at slow_cold after a small change of the taper.
 
 .include bench/lib/ludvane_prbs7.spice
+.include bench/lib/ludvane_wire_load.spice
 
 * timeline
-* The preamble starts at 16 ns and the PRBS7 period runs from 20 ns to 51.75 ns.
-.param tdata = 16n
+* The preamble starts at 4 ns and the PRBS7 period runs from 8 ns to 39.75 ns.
+.param tdata = 4n
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -32,39 +33,8 @@ Xslicep padp gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 vdd 0 ludva
 Xslicen padn hp0 hp1 hp2 hp3 hp4 hp5 hp6 hn0 hn1 hn2 hn3 hn4 hn5 hn6 vdd 0 ludvane_slice
 
 * wire loads of the drawn core
-* The slice's schematic has no wiring, so each leg's gate net and the drain node take the capacitance
-* that the core's extraction gives them (make core-netlist), all to ground. The NMOS gate nets carry about
-* twice the PMOS gate nets' wiring.
-Cwgp0 gp0 0 7.8f
-Cwgn0 gn0 0 11.69f
-Cwgp1 gp1 0 1.83f
-Cwgn1 gn1 0 3.01f
-Cwgp2 gp2 0 1.64f
-Cwgn2 gn2 0 1.51f
-Cwgp3 gp3 0 1.81f
-Cwgn3 gn3 0 2.88f
-Cwgp4 gp4 0 2.65f
-Cwgn4 gn4 0 4.69f
-Cwgp5 gp5 0 5.16f
-Cwgn5 gn5 0 9.71f
-Cwgp6 gp6 0 9.92f
-Cwgn6 gn6 0 18.51f
-Cwhp0 hp0 0 7.8f
-Cwhn0 hn0 0 11.69f
-Cwhp1 hp1 0 1.83f
-Cwhn1 hn1 0 3.01f
-Cwhp2 hp2 0 1.64f
-Cwhn2 hn2 0 1.51f
-Cwhp3 hp3 0 1.81f
-Cwhn3 hn3 0 2.88f
-Cwhp4 hp4 0 2.65f
-Cwhn4 hn4 0 4.69f
-Cwhp5 hp5 0 5.16f
-Cwhn5 hn5 0 9.71f
-Cwhp6 hp6 0 9.92f
-Cwhn6 hn6 0 18.51f
-Cwdrvp xslicep.drv 0 66f
-Cwdrvn xslicen.drv 0 66f
+Xwlp gp0 gp1 gp2 gp3 gp4 gp5 gp6 gn0 gn1 gn2 gn3 gn4 gn5 gn6 xslicep.drv 0 ludvane_wire_load
+Xwln hp0 hp1 hp2 hp3 hp4 hp5 hp6 hn0 hn1 hn2 hn3 hn4 hn5 hn6 xslicen.drv 0 ludvane_wire_load
 
 Vmid line_mid 0 {vdd/2}
 Rlinep padp line_mid 600
@@ -131,38 +101,39 @@ save i(vddl) i(vddd) v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(x
 save v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1)
 save v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n)
 save v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(xpdp.b3) v(xpdp.b4) v(xpdp.db) v(padp) v(padn)
+save v(xpdp.p8a) v(xpdp.p8b) v(xpdp.p16a) v(xpdp.p16b) v(xpdp.n8a) v(xpdp.n8b) v(xpdp.n16a) v(xpdp.n16b)
 save v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
-tran 2p 52.5n 0 10p
+tran 2p 40.5n 0 10p
 rusage accept traniter trantime
 let supply = @vdd[dc]
 print supply
-meas tran logic_current avg i(vddl) from=20n to=51.75n
+meas tran logic_current avg i(vddl) from=8n to=39.75n
 let logic_mw = -1000*supply*logic_current
 print logic_mw
-meas tran path_current avg i(vddd) from=20n to=51.75n
+meas tran path_current avg i(vddd) from=8n to=39.75n
 let path_mw = -1000*supply*path_current
 print path_mw
 
 * common-mode ripple of the two pads
 let pad_common = (v(padp)+v(padn))/2
-meas tran common_high max pad_common from=20n to=51.75n
-meas tran common_low min pad_common from=20n to=51.75n
+meas tran common_high max pad_common from=8n to=39.75n
+meas tran common_low min pad_common from=8n to=39.75n
 let cm_ripple_mv = 1000*(common_high-common_low)
 print cm_ripple_mv
 
-* pad edges, 20 to 80% of each pad's own swing, on the first edges after 21 ns
-meas tran padp_high max v(padp) from=20n to=51.75n
-meas tran padp_low min v(padp) from=20n to=51.75n
-meas tran padn_high max v(padn) from=20n to=51.75n
-meas tran padn_low min v(padn) from=20n to=51.75n
+* pad edges, 20 to 80% of each pad's own swing, on the first edges after 9 ns
+meas tran padp_high max v(padp) from=8n to=39.75n
+meas tran padp_low min v(padp) from=8n to=39.75n
+meas tran padn_high max v(padn) from=8n to=39.75n
+meas tran padn_low min v(padn) from=8n to=39.75n
 let padp_near = padp_low+0.2*(padp_high-padp_low)
 let padp_far = padp_low+0.8*(padp_high-padp_low)
 let padn_near = padn_low+0.2*(padn_high-padn_low)
 let padn_far = padn_low+0.8*(padn_high-padn_low)
-meas tran padp_rise trig v(padp) val=$&padp_near td=21n rise=1 targ v(padp) val=$&padp_far td=21n rise=1
-meas tran padp_fall trig v(padp) val=$&padp_far td=21n fall=1 targ v(padp) val=$&padp_near td=21n fall=1
-meas tran padn_rise trig v(padn) val=$&padn_near td=21n rise=1 targ v(padn) val=$&padn_far td=21n rise=1
-meas tran padn_fall trig v(padn) val=$&padn_far td=21n fall=1 targ v(padn) val=$&padn_near td=21n fall=1
+meas tran padp_rise trig v(padp) val=$&padp_near td=9n rise=1 targ v(padp) val=$&padp_far td=9n rise=1
+meas tran padp_fall trig v(padp) val=$&padp_far td=9n fall=1 targ v(padp) val=$&padp_near td=9n fall=1
+meas tran padn_rise trig v(padn) val=$&padn_near td=9n rise=1 targ v(padn) val=$&padn_far td=9n rise=1
+meas tran padn_fall trig v(padn) val=$&padn_far td=9n fall=1 targ v(padn) val=$&padn_near td=9n fall=1
 let padp_rise_ps = 1e12*padp_rise
 let padp_fall_ps = 1e12*padp_fall
 let padn_rise_ps = 1e12*padn_rise
@@ -170,7 +141,7 @@ let padn_fall_ps = 1e12*padn_fall
 print padp_rise_ps padp_fall_ps padn_rise_ps padn_fall_ps
 set wr_vecnames
 set wr_singlescale
-wrdata drive.txt v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(xdp.s0) v(xdp.t0) v(xdp.u0) v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1) v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n) v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(xpdp.b3) v(xpdp.b4) v(xpdp.db) v(padp) v(padn) v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
+wrdata drive.txt v(dn) v(xdp.i0) v(xdp.a0) v(xdp.b0) v(xdp.c0) v(xdp.e0) v(xdp.s0) v(xdp.t0) v(xdp.u0) v(dn1) v(xdp.i1) v(xdp.a1) v(xdp.b1) v(xdp.c1) v(xdp.e1) v(xdp.s1) v(xdp.t1) v(xdp.u1) v(d_main_p) v(d_main_n) v(d_post_p) v(d_post_n) v(xpdp.am) v(xpdp.x) v(xpdp.y1) v(xpdp.y2) v(xpdp.y3) v(xpdp.y4) v(xpdp.d) v(xpdp.b3) v(xpdp.b4) v(xpdp.db) v(xpdp.p8a) v(xpdp.p8b) v(xpdp.p16a) v(xpdp.p16b) v(xpdp.n8a) v(xpdp.n8b) v(xpdp.n16a) v(xpdp.n16b) v(padp) v(padn) v(gp0) v(gp1) v(gp2) v(gp3) v(gp4) v(gp5) v(gp6) v(gn0) v(gn1) v(gn2) v(gn3) v(gn4) v(gn5) v(gn6)
 
 * report the analyses' CPU time
 rusage time

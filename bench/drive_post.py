@@ -14,7 +14,7 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.wrdata import read_named  # noqa: E402
 
 UI = 250e-12
-LEAD_IN = 20e-9
+LEAD_IN = 8e-9
 NODES = ("v(xdp.c0)", "v(d_main_p)", "v(xpdp.x)", "v(gp0)")
 # One slice's pads swing about VDD/2 into their share of the line, not rail to rail, so they are timed
 # between their own levels for information and kept out of the logic nodes' figures.

@@ -86,7 +86,7 @@ Vup up 0 1
 {chr(10).join(sources)}
 
 * one slice under its pre-driver on the main tap, data held; D[n] high reaches it as d_main low
-* The branch of the 8 and 32-unit legs stays enabled, as it is whenever a code sets either leg.
+* The branch of the 32-unit legs stays enabled, as it is whenever a code sets that leg.
 Bdata d_main 0 v = {vdd:g}*(1 - v(up))
 Xpd d_main 0 0 {codes} vdd {slice_gates} vdd 0 ludvane_predriver
 Xslice pad {slice_gates} vdd 0 ludvane_slice
@@ -182,7 +182,7 @@ def code_sources(code_p, code_n, vdd):
     for k in range(6):
         lines.append(f"Vcp{k} cp{k} 0 {vdd if code_p >> k & 1 else 0:g}")
         lines.append(f"Vcnb{k} cnb{k} 0 {0 if code_n >> k & 1 else vdd:g}")
-    branch = any(code >> bit & 1 for code in (code_p, code_n) for bit in (3, 5))
+    branch = any(code >> 5 & 1 for code in (code_p, code_n))
     lines.append(f"Vbranch branch_en 0 {vdd if branch else 0:g}")
     return "\n".join(lines)
 

@@ -26,10 +26,12 @@ XMCR mct am vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
 
 * taper
 * Five inverters at a fan-out near 2, an odd count because the data lines arrive inverted. The main
-* path drives the base, 1, 2, 4 and 16-unit legs. The 8 and 32-unit legs hang on a branch that leaves
-* after y2 through a NAND2 on branch_en, so the branch stands still while neither half enables those
-* legs, as over the typical spread of codes (16 to 23). The branch carries 44% of the leg gates' input
-* load and the main stages the other 56%.
+* path's last stage d drives the base, 1, 2 and 4-unit legs. The 8 and 16-unit legs each have a chain
+* of their own from y3, gated by their code bit at its front, so a leg that its code disables keeps its
+* chain still, and the power follows each bit of the code with no step. The 32-unit legs hang on a
+* branch that leaves after y2 through a NAND2 on branch_en, bit 5 of either half, so the branch starts
+* only at code 32. The typical trims (20 and 16, 18 to 21 and 15 to 18 over the 200 mismatch samples)
+* lie ten codes or more below it, and the power bench's pair moves by at most 0.04 mW a code.
 * P/N near 1.8 gives equal rise and fall with multi-finger devices. y4's PMOS and d's NMOS carry extra
 * width, which delays d's rise against its fall, so that a rising pad crosses together with the other
 * pad's falling edge. Of three settings, the short whole run at typical gave 67, 46 and 37 mV of
@@ -38,37 +40,64 @@ XI1P y1 x vdd vdd sg13_lv_pmos w=1.60u l=0.13u ng=2  ; y1 rises in 40 ps
 XI1N y1 x vss vss sg13_lv_nmos w=0.89u l=0.13u ng=2  ; y1 falls in 40 ps
 XI2P y2 y1 vdd vdd sg13_lv_pmos w=3.30u l=0.13u ng=4  ; y2 rises in 40 ps
 XI2N y2 y1 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=2  ; y2 falls in 38 ps
-XI3P y3 y2 vdd vdd sg13_lv_pmos w=3.40u l=0.13u ng=4  ; y3 rises in 39 ps
-XI3N y3 y2 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=2  ; y3 falls in 40 ps
-XI4P y4 y3 vdd vdd sg13_lv_pmos w=7.65u l=0.13u ng=8  ; y4 rises in 38 ps
-XI4N y4 y3 vss vss sg13_lv_nmos w=3.80u l=0.13u ng=4  ; y4 falls in 40 ps
-XI5P d y4 vdd vdd sg13_lv_pmos w=15.40u l=0.13u ng=16  ; d rises in 40 ps
-XI5N d y4 vss vss sg13_lv_nmos w=9.15u l=0.13u ng=9  ; d falls in 36 ps
+XI3P y3 y2 vdd vdd sg13_lv_pmos w=3.70u l=0.13u ng=4  ; y4 and the four chains' fronts
+XI3N y3 y2 vss vss sg13_lv_nmos w=2.00u l=0.13u ng=2
+XI4P y4 y3 vdd vdd sg13_lv_pmos w=4.90u l=0.13u ng=5
+XI4N y4 y3 vss vss sg13_lv_nmos w=2.45u l=0.13u ng=3
+XI5P d y4 vdd vdd sg13_lv_pmos w=9.70u l=0.13u ng=10
+XI5N d y4 vss vss sg13_lv_nmos w=5.80u l=0.13u ng=6
 
 * gated branch
 * The enable NMOS is about twice the data NMOS, off the data path, so the NAND2 falls as fast as y3.
-XB3P b3 y2 vdd vdd sg13_lv_pmos w=2.90u l=0.13u ng=3  ; b3 rises in 39 ps
+XB3P b3 y2 vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=3
 XB3Q b3 branch_en vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds b3 high while the branch is off
-XB3N b3 y2 b3s vss sg13_lv_nmos w=2.30u l=0.13u ng=2  ; b3 falls in 37 ps
-XB3M b3s branch_en vss vss sg13_lv_nmos w=4.30u l=0.13u ng=4
-XB4P b4 b3 vdd vdd sg13_lv_pmos w=5.95u l=0.13u ng=6  ; b4 rises in 37 ps
-XB4N b4 b3 vss vss sg13_lv_nmos w=2.85u l=0.13u ng=3  ; b4 falls in 40 ps
-XB5P db b4 vdd vdd sg13_lv_pmos w=11.95u l=0.13u ng=12  ; db rises in 39 ps
-XB5N db b4 vss vss sg13_lv_nmos w=6.80u l=0.13u ng=7  ; db falls in 36 ps
+XB3N b3 y2 b3s vss sg13_lv_nmos w=1.90u l=0.13u ng=2
+XB3M b3s branch_en vss vss sg13_lv_nmos w=3.60u l=0.13u ng=4
+XB4P b4 b3 vdd vdd sg13_lv_pmos w=4.80u l=0.13u ng=5
+XB4N b4 b3 vss vss sg13_lv_nmos w=2.30u l=0.13u ng=3
+XB5P db b4 vdd vdd sg13_lv_pmos w=9.55u l=0.13u ng=10
+XB5N db b4 vss vss sg13_lv_nmos w=5.45u l=0.13u ng=6
 
-* estimated wire loads of d along 10 leg gates and of db along 4
-Cwd d vss 4.5f
-Cwdb db vss 3.5f
+* estimated wire loads of d along 8 leg gates and of db along 2
+Cwd d vss 3.6f
+Cwdb db vss 2.0f
+
+* gated chains of the 8 and 16-unit legs
+* A NAND2 (pull-up) or NOR2 (pull-down) on y3 and the leg's code bit, then two inverters, the same
+* stage count after y3 as the main path. The last inverter takes the sizes of the gate it replaces with
+* its stack merged. The code device at the front is about twice the data device, off the data path.
+XP8A p8a y3 vdd vdd sg13_lv_pmos w=0.50u l=0.13u
+XP8Q p8a cp3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled chain still
+XP8N p8a y3 p8s vss sg13_lv_nmos w=0.45u l=0.13u
+XP8M p8s cp3 vss vss sg13_lv_nmos w=0.90u l=0.13u
+XP8BP p8b p8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XP8BN p8b p8a vss vss sg13_lv_nmos w=0.55u l=0.13u
+XP16A p16a y3 vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+XP16Q p16a cp4 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled chain still
+XP16N p16a y3 p16s vss sg13_lv_nmos w=0.75u l=0.13u
+XP16M p16s cp4 vss vss sg13_lv_nmos w=1.50u l=0.13u
+XP16BP p16b p16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2
+XP16BN p16b p16a vss vss sg13_lv_nmos w=1.00u l=0.13u
+XN8A n8a y3 n8s vdd sg13_lv_pmos w=0.70u l=0.13u
+XN8Q n8s cnb3 vdd vdd sg13_lv_pmos w=1.40u l=0.13u
+XN8N n8a y3 vss vss sg13_lv_nmos w=0.30u l=0.13u
+XN8M n8a cnb3 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled chain still
+XN8BP n8b n8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XN8BN n8b n8a vss vss sg13_lv_nmos w=0.55u l=0.13u
+XN16A n16a y3 n16s vdd sg13_lv_pmos w=1.40u l=0.13u ng=2
+XN16Q n16s cnb4 vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=2
+XN16N n16a y3 vss vss sg13_lv_nmos w=0.50u l=0.13u
+XN16M n16a cnb4 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; holds a disabled chain still
+XN16BP n16b n16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2
+XN16BN n16b n16a vss vss sg13_lv_nmos w=1.00u l=0.13u
 
 * pull-up leg gates
 * Each leg's gate is sized for its units and the wiring that the core's extraction puts on its net.
 * The code NMOS at the bottom of the stack is about 3.7 times the data NMOS, off the data path, and the
-* code PMOS only holds a disabled leg off.
-* The base leg's second input is tied high so that it keeps the delay of the binary legs.
-XNAP0 gp0 d vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=8  ; 23 units, gp0 rises in 37 ps
-XNAQ0 gp0 vdd vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=2  ; tied off, the binary legs' drain load
-XNAN0 gp0 d nas0 vss sg13_lv_nmos w=3.95u l=0.13u ng=4  ; gp0 falls in 38 ps
-XNAM0 nas0 vdd vss vss sg13_lv_nmos w=14.30u l=0.13u ng=17  ; tied on, as a set code bit
+* code PMOS only holds a disabled leg off. The base leg is a plain inverter, its NMOS the binary legs'
+* stack merged into one device, so it keeps their delay.
+XNAP0 gp0 d vdd vdd sg13_lv_pmos w=6.10u l=0.13u ng=8  ; 23 units
+XNAN0 gp0 d vss vss sg13_lv_nmos w=3.15u l=0.13u ng=4
 XNAP1 gp1 d vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; 1 unit, gp1 rises in 29 ps
 XNAQ1 gp1 cp0 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; holds a disabled leg off
 XNAN1 gp1 d nas1 vss sg13_lv_nmos w=0.65u l=0.13u ng=2  ; gp1 falls in 35 ps
@@ -81,14 +110,10 @@ XNAP3 gp3 d vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; 4 units, gp3 rises in 3
 XNAQ3 gp3 cp2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled leg off
 XNAN3 gp3 d nas3 vss sg13_lv_nmos w=0.95u l=0.13u ng=2  ; gp3 falls in 37 ps
 XNAM3 nas3 cp2 vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
-XNAP4 gp4 db vdd vdd sg13_lv_pmos w=2.45u l=0.13u ng=2  ; 8 units, gp4 rises in 35 ps
-XNAQ4 gp4 cp3 vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=2  ; holds a disabled leg off
-XNAN4 gp4 db nas4 vss sg13_lv_nmos w=1.50u l=0.13u ng=2  ; gp4 falls in 38 ps
-XNAM4 nas4 cp3 vss vss sg13_lv_nmos w=5.55u l=0.13u ng=8  ; code bit, wide to cut the stack's resistance
-XNAP5 gp5 d vdd vdd sg13_lv_pmos w=4.45u l=0.13u ng=5  ; 16 units, gp5 rises in 37 ps
-XNAQ5 gp5 cp4 vdd vdd sg13_lv_pmos w=0.90u l=0.13u ng=2  ; holds a disabled leg off
-XNAN5 gp5 d nas5 vss sg13_lv_nmos w=2.90u l=0.13u ng=4  ; gp5 falls in 38 ps
-XNAM5 nas5 cp4 vss vss sg13_lv_nmos w=10.30u l=0.13u ng=13  ; code bit, wide to cut the stack's resistance
+XNAP4 gp4 p8b vdd vdd sg13_lv_pmos w=2.30u l=0.13u ng=2  ; 8 units, chain's last stage
+XNAN4 gp4 p8b vss vss sg13_lv_nmos w=1.20u l=0.13u ng=2
+XNAP5 gp5 p16b vdd vdd sg13_lv_pmos w=4.20u l=0.13u ng=5  ; 16 units, chain's last stage
+XNAN5 gp5 p16b vss vss sg13_lv_nmos w=2.30u l=0.13u ng=3
 XNAP6 gp6 db vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=10  ; 32 units, gp6 rises in 37 ps
 XNAQ6 gp6 cp5 vdd vdd sg13_lv_pmos w=1.70u l=0.13u ng=2  ; holds a disabled leg off
 XNAN6 gp6 db nas6 vss sg13_lv_nmos w=5.35u l=0.13u ng=6  ; gp6 falls in 38 ps
@@ -97,12 +122,9 @@ XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; code bit, wide to 
 * pull-down leg gates
 * NOR2 on the complement of the code bit, so a set bit turns its leg on. The NMOS gate nets carry about
 * twice the wiring of the PMOS ones, so these gates are larger than the pull-up's. The code PMOS at the
-* supply is about 4 times the data PMOS.
-* The base leg's second input is tied low.
-XNOP0 gn0 d nos0 vdd sg13_lv_pmos w=6.90u l=0.13u ng=10  ; 23 units, gn0 rises in 36 ps
-XNOQ0 nos0 vss vdd vdd sg13_lv_pmos w=27.55u l=0.13u ng=34  ; tied on, as a set code bit
-XNON0 gn0 d vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; gn0 falls in 36 ps
-XNOM0 gn0 vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; tied off, the binary legs' drain load
+* supply is about 4 times the data PMOS. The base leg is a plain inverter, as on the pull-up.
+XNOP0 gn0 d vdd vdd sg13_lv_pmos w=5.55u l=0.13u ng=8  ; 23 units
+XNON0 gn0 d vss vss sg13_lv_nmos w=3.05u l=0.13u ng=4
 XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; 1 unit, gn1 rises in 35 ps
 XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; code bit, wide to cut the stack's resistance
 XNON1 gn1 d vss vss sg13_lv_nmos w=0.65u l=0.13u  ; gn1 falls in 36 ps
@@ -115,14 +137,10 @@ XNOP3 gn3 d nos3 vdd sg13_lv_pmos w=1.55u l=0.13u ng=3  ; 4 units, gn3 rises in 
 XNOQ3 nos3 cnb2 vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=7  ; code bit, wide to cut the stack's resistance
 XNON3 gn3 d vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; gn3 falls in 39 ps
 XNOM3 gn3 cnb2 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
-XNOP4 gn4 db nos4 vdd sg13_lv_pmos w=2.70u l=0.13u ng=3  ; 8 units, gn4 rises in 37 ps
-XNOQ4 nos4 cnb3 vdd vdd sg13_lv_pmos w=10.75u l=0.13u ng=13  ; code bit, wide to cut the stack's resistance
-XNON4 gn4 db vss vss sg13_lv_nmos w=1.40u l=0.13u ng=3  ; gn4 falls in 36 ps
-XNOM4 gn4 cnb3 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; holds a disabled leg off
-XNOP5 gn5 d nos5 vdd sg13_lv_pmos w=5.15u l=0.13u ng=7  ; 16 units, gn5 rises in 38 ps
-XNOQ5 nos5 cnb4 vdd vdd sg13_lv_pmos w=19.65u l=0.13u ng=20  ; code bit, wide to cut the stack's resistance
-XNON5 gn5 d vss vss sg13_lv_nmos w=2.60u l=0.13u ng=4  ; gn5 falls in 36 ps
-XNOM5 gn5 cnb4 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=2  ; holds a disabled leg off
+XNOP4 gn4 n8b vdd vdd sg13_lv_pmos w=2.15u l=0.13u ng=3  ; 8 units, chain's last stage
+XNON4 gn4 n8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2
+XNOP5 gn5 n16b vdd vdd sg13_lv_pmos w=4.10u l=0.13u ng=5  ; 16 units, chain's last stage
+XNON5 gn5 n16b vss vss sg13_lv_nmos w=2.50u l=0.13u ng=3
 XNOP6 gn6 db nos6 vdd sg13_lv_pmos w=9.65u l=0.13u ng=10  ; 32 units, gn6 rises in 38 ps
 XNOQ6 nos6 cnb5 vdd vdd sg13_lv_pmos w=37.65u l=0.13u ng=40  ; code bit, wide to cut the stack's resistance
 XNON6 gn6 db vss vss sg13_lv_nmos w=4.95u l=0.13u ng=9  ; gn6 falls in 37 ps

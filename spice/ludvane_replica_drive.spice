@@ -6,65 +6,78 @@
 + vdd vss
 
 * replica pull-up gates
-* The pre-driver's NAND2 sizes, with cal_en_p in place of the data, so the replica legs see the
-* gate levels that the slices see.
-XNAP0 rp0 cal_en_p vdd vdd sg13_lv_pmos w=4.95u l=0.13u ng=6  ; as the pre-driver's XNAP0
-XNAQ0 rp0 vdd vdd vdd sg13_lv_pmos w=1.25u l=0.13u ng=2  ; as the pre-driver's XNAQ0
-XNAN0 rp0 cal_en_p nas0 vss sg13_lv_nmos w=3.55u l=0.13u ng=4  ; as the pre-driver's XNAN0
-XNAM0 nas0 vdd vss vss sg13_lv_nmos w=6.80u l=0.13u ng=8  ; as the pre-driver's XNAM0
-XNAP1 rp1 cal_en_p vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; as the pre-driver's XNAP1
+* The pre-driver's last stages with the same sizes, device for device, and cal_en_p in place of the
+* data, so the replica legs see the gate levels that the slices see. The 8 and 16-unit legs take the
+* pre-driver's whole gated chain, and the 32-unit leg its NAND2 on cal_en_p, without the branch.
+XNAP0 rp0 cal_en_p vdd vdd sg13_lv_pmos w=6.10u l=0.13u ng=8  ; as the pre-driver's XNAP0
+XNAN0 rp0 cal_en_p vss vss sg13_lv_nmos w=3.15u l=0.13u ng=4  ; as the pre-driver's XNAN0
+XNAP1 rp1 cal_en_p vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; as the pre-driver's XNAP1
 XNAQ1 rp1 trial_p0 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; as the pre-driver's XNAQ1
-XNAN1 rp1 cal_en_p nas1 vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; as the pre-driver's XNAN1
-XNAM1 nas1 trial_p0 vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XNAM1
-XNAP2 rp2 cal_en_p vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; as the pre-driver's XNAP2
+XNAN1 rp1 cal_en_p nas1 vss sg13_lv_nmos w=0.65u l=0.13u ng=2  ; as the pre-driver's XNAN1
+XNAM1 nas1 trial_p0 vss vss sg13_lv_nmos w=2.40u l=0.13u ng=4  ; as the pre-driver's XNAM1
+XNAP2 rp2 cal_en_p vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; as the pre-driver's XNAP2
 XNAQ2 rp2 trial_p1 vdd vdd sg13_lv_pmos w=0.20u l=0.13u  ; as the pre-driver's XNAQ2
-XNAN2 rp2 cal_en_p nas2 vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; as the pre-driver's XNAN2
-XNAM2 nas2 trial_p1 vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XNAM2
-XNAP3 rp3 cal_en_p vdd vdd sg13_lv_pmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XNAP3
+XNAN2 rp2 cal_en_p nas2 vss sg13_lv_nmos w=0.65u l=0.13u ng=2  ; as the pre-driver's XNAN2
+XNAM2 nas2 trial_p1 vss vss sg13_lv_nmos w=2.40u l=0.13u ng=4  ; as the pre-driver's XNAM2
+XNAP3 rp3 cal_en_p vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XNAP3
 XNAQ3 rp3 trial_p2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the pre-driver's XNAQ3
-XNAN3 rp3 cal_en_p nas3 vss sg13_lv_nmos w=0.80u l=0.13u ng=2  ; as the pre-driver's XNAN3
-XNAM3 nas3 trial_p2 vss vss sg13_lv_nmos w=1.55u l=0.13u ng=2  ; as the pre-driver's XNAM3
-XNAP4 rp4 cal_en_p vdd vdd sg13_lv_pmos w=1.95u l=0.13u ng=2  ; as the pre-driver's XNAP4
-XNAQ4 rp4 trial_p3 vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=2  ; as the pre-driver's XNAQ4
-XNAN4 rp4 cal_en_p nas4 vss sg13_lv_nmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XNAN4
-XNAM4 nas4 trial_p3 vss vss sg13_lv_nmos w=2.65u l=0.13u ng=4  ; as the pre-driver's XNAM4
-XNAP5 rp5 cal_en_p vdd vdd sg13_lv_pmos w=3.55u l=0.13u ng=4  ; as the pre-driver's XNAP5
-XNAQ5 rp5 trial_p4 vdd vdd sg13_lv_pmos w=0.90u l=0.13u ng=2  ; as the pre-driver's XNAQ5
-XNAN5 rp5 cal_en_p nas5 vss sg13_lv_nmos w=2.55u l=0.13u ng=4  ; as the pre-driver's XNAN5
-XNAM5 nas5 trial_p4 vss vss sg13_lv_nmos w=4.90u l=0.13u ng=6  ; as the pre-driver's XNAM5
-XNAP6 rp6 cal_en_p vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=8  ; as the pre-driver's XNAP6
+XNAN3 rp3 cal_en_p nas3 vss sg13_lv_nmos w=0.95u l=0.13u ng=2  ; as the pre-driver's XNAN3
+XNAM3 nas3 trial_p2 vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; as the pre-driver's XNAM3
+XP8A p8a cal_en_p vdd vdd sg13_lv_pmos w=0.50u l=0.13u  ; as the pre-driver's XP8A
+XP8Q p8a trial_p3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the pre-driver's XP8Q
+XP8N p8a cal_en_p p8s vss sg13_lv_nmos w=0.45u l=0.13u  ; as the pre-driver's XP8N
+XP8M p8s trial_p3 vss vss sg13_lv_nmos w=0.90u l=0.13u  ; as the pre-driver's XP8M
+XP8BP p8b p8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u  ; as the pre-driver's XP8BP
+XP8BN p8b p8a vss vss sg13_lv_nmos w=0.55u l=0.13u  ; as the pre-driver's XP8BN
+XNAP4 rp4 p8b vdd vdd sg13_lv_pmos w=2.30u l=0.13u ng=2  ; as the pre-driver's XNAP4
+XNAN4 rp4 p8b vss vss sg13_lv_nmos w=1.20u l=0.13u ng=2  ; as the pre-driver's XNAN4
+XP16A p16a cal_en_p vdd vdd sg13_lv_pmos w=0.90u l=0.13u  ; as the pre-driver's XP16A
+XP16Q p16a trial_p4 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the pre-driver's XP16Q
+XP16N p16a cal_en_p p16s vss sg13_lv_nmos w=0.75u l=0.13u  ; as the pre-driver's XP16N
+XP16M p16s trial_p4 vss vss sg13_lv_nmos w=1.50u l=0.13u  ; as the pre-driver's XP16M
+XP16BP p16b p16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2  ; as the pre-driver's XP16BP
+XP16BN p16b p16a vss vss sg13_lv_nmos w=1.00u l=0.13u  ; as the pre-driver's XP16BN
+XNAP5 rp5 p16b vdd vdd sg13_lv_pmos w=4.20u l=0.13u ng=5  ; as the pre-driver's XNAP5
+XNAN5 rp5 p16b vss vss sg13_lv_nmos w=2.30u l=0.13u ng=3  ; as the pre-driver's XNAN5
+XNAP6 rp6 cal_en_p vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=10  ; as the pre-driver's XNAP6
 XNAQ6 rp6 trial_p5 vdd vdd sg13_lv_pmos w=1.70u l=0.13u ng=2  ; as the pre-driver's XNAQ6
-XNAN6 rp6 cal_en_p nas6 vss sg13_lv_nmos w=4.85u l=0.13u ng=6  ; as the pre-driver's XNAN6
-XNAM6 nas6 trial_p5 vss vss sg13_lv_nmos w=9.30u l=0.13u ng=10  ; as the pre-driver's XNAM6
+XNAN6 rp6 cal_en_p nas6 vss sg13_lv_nmos w=5.35u l=0.13u ng=6  ; as the pre-driver's XNAN6
+XNAM6 nas6 trial_p5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; as the pre-driver's XNAM6
 
 * replica pull-down gates
-XNOP0 rn0 cal_en_nb nos0 vdd sg13_lv_pmos w=4.10u l=0.13u ng=6  ; as the pre-driver's XNOP0
-XNOQ0 nos0 vss vdd vdd sg13_lv_pmos w=8.20u l=0.13u ng=10  ; as the pre-driver's XNOQ0
-XNON0 rn0 cal_en_nb vss vss sg13_lv_nmos w=1.60u l=0.13u ng=2  ; as the pre-driver's XNON0
-XNOM0 rn0 vss vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; as the pre-driver's XNOM0
-XNOP1 rn1 cal_en_nb nos1 vdd sg13_lv_pmos w=0.70u l=0.13u ng=2  ; as the pre-driver's XNOP1
-XNOQ1 nos1 trial_nb0 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XNOQ1
-XNON1 rn1 cal_en_nb vss vss sg13_lv_nmos w=0.25u l=0.13u  ; as the pre-driver's XNON1
+XNOP0 rn0 cal_en_nb vdd vdd sg13_lv_pmos w=5.55u l=0.13u ng=8  ; as the pre-driver's XNOP0
+XNON0 rn0 cal_en_nb vss vss sg13_lv_nmos w=3.05u l=0.13u ng=4  ; as the pre-driver's XNON0
+XNOP1 rn1 cal_en_nb nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; as the pre-driver's XNOP1
+XNOQ1 nos1 trial_nb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; as the pre-driver's XNOQ1
+XNON1 rn1 cal_en_nb vss vss sg13_lv_nmos w=0.65u l=0.13u  ; as the pre-driver's XNON1
 XNOM1 rn1 trial_nb0 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XNOM1
-XNOP2 rn2 cal_en_nb nos2 vdd sg13_lv_pmos w=0.70u l=0.13u ng=2  ; as the pre-driver's XNOP2
-XNOQ2 nos2 trial_nb1 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XNOQ2
-XNON2 rn2 cal_en_nb vss vss sg13_lv_nmos w=0.25u l=0.13u  ; as the pre-driver's XNON2
+XNOP2 rn2 cal_en_nb nos2 vdd sg13_lv_pmos w=1.20u l=0.13u ng=3  ; as the pre-driver's XNOP2
+XNOQ2 nos2 trial_nb1 vdd vdd sg13_lv_pmos w=4.70u l=0.13u ng=7  ; as the pre-driver's XNOQ2
+XNON2 rn2 cal_en_nb vss vss sg13_lv_nmos w=0.50u l=0.13u  ; as the pre-driver's XNON2
 XNOM2 rn2 trial_nb1 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XNOM2
-XNOP3 rn3 cal_en_nb nos3 vdd sg13_lv_pmos w=0.95u l=0.13u ng=2  ; as the pre-driver's XNOP3
-XNOQ3 nos3 trial_nb2 vdd vdd sg13_lv_pmos w=1.90u l=0.13u ng=2  ; as the pre-driver's XNOQ3
-XNON3 rn3 cal_en_nb vss vss sg13_lv_nmos w=0.35u l=0.13u  ; as the pre-driver's XNON3
+XNOP3 rn3 cal_en_nb nos3 vdd sg13_lv_pmos w=1.55u l=0.13u ng=3  ; as the pre-driver's XNOP3
+XNOQ3 nos3 trial_nb2 vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=7  ; as the pre-driver's XNOQ3
+XNON3 rn3 cal_en_nb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; as the pre-driver's XNON3
 XNOM3 rn3 trial_nb2 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XNOM3
-XNOP4 rn4 cal_en_nb nos4 vdd sg13_lv_pmos w=1.60u l=0.13u ng=2  ; as the pre-driver's XNOP4
-XNOQ4 nos4 trial_nb3 vdd vdd sg13_lv_pmos w=3.20u l=0.13u ng=4  ; as the pre-driver's XNOQ4
-XNON4 rn4 cal_en_nb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=2  ; as the pre-driver's XNON4
-XNOM4 rn4 trial_nb3 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; as the pre-driver's XNOM4
-XNOP5 rn5 cal_en_nb nos5 vdd sg13_lv_pmos w=2.90u l=0.13u ng=4  ; as the pre-driver's XNOP5
-XNOQ5 nos5 trial_nb4 vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=6  ; as the pre-driver's XNOQ5
-XNON5 rn5 cal_en_nb vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XNON5
-XNOM5 rn5 trial_nb4 vss vss sg13_lv_nmos w=0.55u l=0.13u ng=2  ; as the pre-driver's XNOM5
-XNOP6 rn6 cal_en_nb nos6 vdd sg13_lv_pmos w=5.55u l=0.13u ng=6  ; as the pre-driver's XNOP6
-XNOQ6 nos6 trial_nb5 vdd vdd sg13_lv_pmos w=11.20u l=0.13u ng=12  ; as the pre-driver's XNOQ6
-XNON6 rn6 cal_en_nb vss vss sg13_lv_nmos w=2.15u l=0.13u ng=4  ; as the pre-driver's XNON6
+XN8A n8a cal_en_nb n8s vdd sg13_lv_pmos w=0.70u l=0.13u  ; as the pre-driver's XN8A
+XN8Q n8s trial_nb3 vdd vdd sg13_lv_pmos w=1.40u l=0.13u  ; as the pre-driver's XN8Q
+XN8N n8a cal_en_nb vss vss sg13_lv_nmos w=0.30u l=0.13u  ; as the pre-driver's XN8N
+XN8M n8a trial_nb3 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XN8M
+XN8BP n8b n8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u  ; as the pre-driver's XN8BP
+XN8BN n8b n8a vss vss sg13_lv_nmos w=0.55u l=0.13u  ; as the pre-driver's XN8BN
+XNOP4 rn4 n8b vdd vdd sg13_lv_pmos w=2.15u l=0.13u ng=3  ; as the pre-driver's XNOP4
+XNON4 rn4 n8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2  ; as the pre-driver's XNON4
+XN16A n16a cal_en_nb n16s vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XN16A
+XN16Q n16s trial_nb4 vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=2  ; as the pre-driver's XN16Q
+XN16N n16a cal_en_nb vss vss sg13_lv_nmos w=0.50u l=0.13u  ; as the pre-driver's XN16N
+XN16M n16a trial_nb4 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; as the pre-driver's XN16M
+XN16BP n16b n16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2  ; as the pre-driver's XN16BP
+XN16BN n16b n16a vss vss sg13_lv_nmos w=1.00u l=0.13u  ; as the pre-driver's XN16BN
+XNOP5 rn5 n16b vdd vdd sg13_lv_pmos w=4.10u l=0.13u ng=5  ; as the pre-driver's XNOP5
+XNON5 rn5 n16b vss vss sg13_lv_nmos w=2.50u l=0.13u ng=3  ; as the pre-driver's XNON5
+XNOP6 rn6 cal_en_nb nos6 vdd sg13_lv_pmos w=9.65u l=0.13u ng=10  ; as the pre-driver's XNOP6
+XNOQ6 nos6 trial_nb5 vdd vdd sg13_lv_pmos w=37.65u l=0.13u ng=40  ; as the pre-driver's XNOQ6
+XNON6 rn6 cal_en_nb vss vss sg13_lv_nmos w=4.95u l=0.13u ng=9  ; as the pre-driver's XNON6
 XNOM6 rn6 trial_nb5 vss vss sg13_lv_nmos w=1.00u l=0.13u ng=2  ; as the pre-driver's XNOM6
 
 * zq/mid selector
@@ -92,7 +105,9 @@ XTZ zq vss vss vss sg13_lv_nmos w=0.50u l=0.5u
 * Both stages ran at fan-out 4 of each bit's own load when sized. The loads in the comments were counted
 * before the pre-driver's code NMOS (NAND2) grew about 2.1 times and its code PMOS (NOR2) about 3.4
 * times for the drawn core's wiring. The drivers were not resized, so the pull-down lines now spread
-* 55 ps at slow_cold (apply_skew record). The first stages' inputs differ 4 times from
+* 55 ps at slow_cold (apply_skew record). Bits 3 and 4 of each half now feed only the small gates at
+* the front of the pre-driver's 8 and 16-unit chains, about a sixth of the loads counted here, so those
+* four lines switch earlier than the others; the apply_skew record predates that. The first stages' inputs differ 4 times from
 * bit 0 to bit 5, so the logic's boundary cell was 26 ps slower on bit 5 at slow_cold, and a change
 * from 31 to 32 passed the pull-up through code 0; the dummies below level those inputs.
 XAp0P cp0_i applied_p0 vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=2  ; load about 72 um of gate
@@ -169,35 +184,25 @@ XDp4P vdd applied_p4 vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=3  ; 11.20 um of fi
 XDp4N vss applied_p4 vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1
 
 * branch enable
-* High when either half enables its 8 or 32-unit leg in the applied code (cp3, cp5, or cnb3, cnb5 low)
-* or in the trial code. One NAND4 reads the line drivers' inner stages, which hold the complements of cp3
-* and cp5; the other reads the trial lines, bits 3 and 5 of the pull-up half through two small
-* inverters. Their NOR2 and one inverter make the enable. The trial code holds the search's result for
-* at least one clock period before Apply launches it, so a branch that the new code needs is already
-* running at the Apply edge. With the applied code alone the branch started 190 ps after cp5 at typical,
-* and the new pull-up legs saw a pull-up for 312 ps with the data low (branch-apply bench, see the
-* design failures note). It is static between Apply edges and searches, and the buffer drives 24
-* pre-drivers' branch NAND2 (about 100 um of gate) and 60 fF of wire.
-XEN1P ben_nand cp3_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+* High when either half enables its 32-unit leg in the applied code (cp5 high or cnb5 low) or in the
+* trial code. One NAND2 reads the line driver's inner stage, which holds the complement of cp5, and cnb5;
+* the other reads the trial lines, bit 5 of the pull-up half through a small inverter. Their NOR2 and
+* one inverter make the enable. The trial code holds the search's result for at least one clock period
+* before Apply launches it, so a branch that the new code needs is already running at the Apply edge.
+* With the applied code alone the branch started 190 ps after cp5 at typical, and the new pull-up legs
+* saw a pull-up for 312 ps with the data low (branch-apply bench, see the design failures note). It is
+* static between Apply edges and searches, and the buffer drives 24 pre-drivers' branch NAND2 (about
+* 90 um of gate) and 60 fF of wire.
 XEN2P ben_nand cp5_i vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XEN3P ben_nand cnb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XEN4P ben_nand cnb5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XEN1N ben_nand cp3_i ben1 vss sg13_lv_nmos w=0.60u l=0.13u
-XEN2N ben1 cp5_i ben2 vss sg13_lv_nmos w=0.60u l=0.13u
-XEN3N ben2 cnb3 ben3 vss sg13_lv_nmos w=0.60u l=0.13u
-XEN4N ben3 cnb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
-XTI3P tp3_b trial_p3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; minimum, a light load on the trial line
-XTI3N tp3_b trial_p3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XTI5P tp5_b trial_p5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XEN2N ben_nand cp5_i ben2 vss sg13_lv_nmos w=0.60u l=0.13u
+XEN4N ben2 cnb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
+XTI5P tp5_b trial_p5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; minimum, a light load on the trial line
 XTI5N tp5_b trial_p5 vss vss sg13_lv_nmos w=0.15u l=0.13u
-XET1P ben_trial tp3_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the applied code's NAND4
-XET2P ben_trial tp5_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XET3P ben_trial trial_nb3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
+XET2P ben_trial tp5_b vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the applied code's NAND2
 XET4P ben_trial trial_nb5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XET1N ben_trial tp3_b bet1 vss sg13_lv_nmos w=0.60u l=0.13u
-XET2N bet1 tp5_b bet2 vss sg13_lv_nmos w=0.60u l=0.13u
-XET3N bet2 trial_nb3 bet3 vss sg13_lv_nmos w=0.60u l=0.13u
-XET4N bet3 trial_nb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
+XET2N ben_trial tp5_b bet2 vss sg13_lv_nmos w=0.60u l=0.13u
+XET4N bet2 trial_nb5 vss vss sg13_lv_nmos w=0.60u l=0.13u
 XEB1P ben_or ben_nand vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=2  ; NOR2, two PMOS in series as the
 XEB1Q ben_i ben_trial ben_or vdd sg13_lv_pmos w=2.00u l=0.13u ng=2  ; former 1 um inverter's PMOS
 XEB1N ben_i ben_nand vss vss sg13_lv_nmos w=0.50u l=0.13u  ; as the former inverter's NMOS

@@ -38,12 +38,15 @@ RUNS["comparator_noise"] = (RECORDS, "comparator_noise", "comparator input-refer
                             "selector and divider, integrated up to 1/(2 t_int) of the real comparator", [],
                             ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
 RUNS["branch_one_half"] = (RECORDS, "branch", "bit 3 or bit 5 of the code in one half alone: each half's pull-up and "
-                           "pull-down at both pads, forced to VDD/2, against the same code in both halves (taper "
-                           "branch on) or neither (branch off)", [], ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
+                           "pull-down at both pads, forced to VDD/2, against the same code in both halves or neither "
+                           "(bit 5 runs the 32-unit legs' taper branch, bit 3 the 8-unit legs' chain)", [], ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
 RUNS["branch_apply"] = (RECORDS, "branch_apply", "an apply edge from code 20 to 40 in both halves, which needs the taper "
                         "branch, with the data low and the trial code already at 40: the enable's lowest level, the "
                         "new pull-up legs' gates (which must stay off) and the new pull-down legs against the main path",
                         [], ["typical", "slow_hot", "slow_cold", "fast_cold"], 0)
+RUNS["power_floor"] = (RECORDS, "power_floor", "the power bench's nine pairs with every leg gate driven by an ideal "
+                       "40 ps edge from the pair's own supply: the slices' gate charge over the trim and 4 codes each "
+                       "way", [], ["typical"], 0)
 # figures summarised over the samples of a mismatch run
 STATISTICS = {"resistance_mismatch": ["pullup_ohm", "pulldown_ohm", "code_p", "code_n"],
               "comparator_mismatch": ["offset_mv"]}
