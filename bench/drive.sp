@@ -46,9 +46,9 @@ Cpadn padn 0 25f
 * Keep these equal to the pre-driver's XMAP to XMAM.
 .subckt mux_input line vdd vss
 XP out line vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
-XQ out vdd vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
+XQ out vdd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XN out line mid vss sg13_lv_nmos w=1.05u l=0.13u ng=2
-XM mid vdd vss vss sg13_lv_nmos w=1.05u l=0.13u ng=2
+XM mid vdd vss vss sg13_lv_nmos w=1.27u l=0.13u ng=2
 .ends mux_input
 Xlmp1 d_main_p vdd 0 mux_input
 Xlmp2 d_main_p vdd 0 mux_input

@@ -9,20 +9,20 @@
 * the drawn core's wire loads.
 XSP selb sel_post vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; static select, minimum
 XSN selb sel_post vss vss sg13_lv_nmos w=0.15u l=0.13u  ; static select, minimum
-XMAP am d_main vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; am rises in 35 ps; 12 of these load each data line
-XMAQ am selb vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; as XMAP, so that both taps match
-XMAN am d_main mas vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; am falls in 37 ps
-XMAM mas selb vss vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAN
+XMAP am d_main vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; am rises in 38 ps; 12 of these load each data line
+XMAQ am selb vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds am high on a post-tap slice, minimum to keep am light
+XMAN am d_main mas vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; am falls in 36 ps
+XMAM mas selb vss vss sg13_lv_nmos w=1.27u l=0.13u ng=2  ; static, sets am's fall against its rise for the pads' common mode
 XMBP ap d_post vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; post tap, as the main tap
-XMBQ ap sel_post vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; as XMAQ
+XMBQ ap sel_post vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as XMAQ
 XMBN ap d_post mbs vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAN
-XMBM mbs sel_post vss vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAM
-XMCP x am vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; x rises in 36 ps
-XMCQ x ap vdd vdd sg13_lv_pmos w=1.10u l=0.13u ng=2  ; as XMCP
-XMCN x am mcs vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; half of each order, x falls in 36 ps
-XMCM mcs ap vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
-XMCO x ap mct vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN, post tap on top
-XMCR mct am vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
+XMBM mbs sel_post vss vss sg13_lv_nmos w=1.27u l=0.13u ng=2  ; as XMAM
+XMCP x am vdd vdd sg13_lv_pmos w=1.38u l=0.13u ng=2  ; x rises in 38 ps
+XMCQ x ap vdd vdd sg13_lv_pmos w=1.38u l=0.13u ng=2  ; as XMCP
+XMCN x am mcs vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; half of each order, x falls in 39 ps
+XMCM mcs ap vss vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; as XMCN
+XMCO x ap mct vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; as XMCN, post tap on top
+XMCR mct am vss vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; as XMCN
 
 * taper
 * Five inverters at a fan-out near 2, an odd count because the data lines arrive inverted. The main
@@ -35,26 +35,28 @@ XMCR mct am vss vss sg13_lv_nmos w=0.50u l=0.13u ng=2  ; as XMCN
 * P/N near 1.8 gives equal rise and fall with multi-finger devices. y4's PMOS and d's NMOS carry extra
 * width, which delays d's rise against its fall, so that a rising pad crosses together with the other
 * pad's falling edge. Of three settings, the short whole run at typical gave 67, 46 and 37 mV of
-* common-mode ripple, and the last is kept.
-XI1P y1 x vdd vdd sg13_lv_pmos w=1.60u l=0.13u ng=2  ; y1 rises in 40 ps
-XI1N y1 x vss vss sg13_lv_nmos w=0.89u l=0.13u ng=2  ; y1 falls in 40 ps
-XI2P y2 y1 vdd vdd sg13_lv_pmos w=3.30u l=0.13u ng=4  ; y2 rises in 40 ps
-XI2N y2 y1 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=2  ; y2 falls in 38 ps
-XI3P y3 y2 vdd vdd sg13_lv_pmos w=3.70u l=0.13u ng=4  ; y4 and the four chains' fronts
-XI3N y3 y2 vss vss sg13_lv_nmos w=2.00u l=0.13u ng=2
-XI4P y4 y3 vdd vdd sg13_lv_pmos w=4.90u l=0.13u ng=5
-XI4N y4 y3 vss vss sg13_lv_nmos w=2.45u l=0.13u ng=3
-XI5P d y4 vdd vdd sg13_lv_pmos w=9.70u l=0.13u ng=10
-XI5N d y4 vss vss sg13_lv_nmos w=5.80u l=0.13u ng=6
+* common-mode ripple, and the last is kept. The mux's static XMAM trims the same balance at the front
+* of the path. On the drive bench at slow_cold it gave 74 mV at 1.05 um on an earlier sizing of x and
+* y1, and 35 mV at the 1.27 um kept.
+XI1P y1 x vdd vdd sg13_lv_pmos w=1.90u l=0.13u ng=2  ; y1 rises in 39 ps
+XI1N y1 x vss vss sg13_lv_nmos w=1.02u l=0.13u ng=2  ; y1 falls in 39 ps
+XI2P y2 y1 vdd vdd sg13_lv_pmos w=3.90u l=0.13u ng=4  ; y2 rises in 39 ps
+XI2N y2 y1 vss vss sg13_lv_nmos w=2.15u l=0.13u ng=3  ; y2 falls in 39 ps
+XI3P y3 y2 vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=6  ; y4 and the four chains' fronts, y3 rises in 39 ps
+XI3N y3 y2 vss vss sg13_lv_nmos w=2.85u l=0.13u ng=3  ; y3 falls in 38 ps
+XI4P y4 y3 vdd vdd sg13_lv_pmos w=5.40u l=0.13u ng=6  ; y4 rises in 37 ps
+XI4N y4 y3 vss vss sg13_lv_nmos w=2.85u l=0.13u ng=3  ; y4 falls in 38 ps
+XI5P d y4 vdd vdd sg13_lv_pmos w=10.50u l=0.13u ng=11  ; d rises in 38 ps
+XI5N d y4 vss vss sg13_lv_nmos w=6.25u l=0.13u ng=7  ; d falls in 35 ps
 
 * gated branch
 * The enable NMOS is about twice the data NMOS, off the data path, so the NAND2 falls as fast as y3.
-XB3P b3 y2 vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=3
+XB3P b3 y2 vdd vdd sg13_lv_pmos w=2.50u l=0.13u ng=3  ; b3 rises in 39 ps
 XB3Q b3 branch_en vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds b3 high while the branch is off
-XB3N b3 y2 b3s vss sg13_lv_nmos w=1.90u l=0.13u ng=2
+XB3N b3 y2 b3s vss sg13_lv_nmos w=1.90u l=0.13u ng=2  ; b3 falls in 38 ps
 XB3M b3s branch_en vss vss sg13_lv_nmos w=3.60u l=0.13u ng=4
 XB4P b4 b3 vdd vdd sg13_lv_pmos w=4.80u l=0.13u ng=5
-XB4N b4 b3 vss vss sg13_lv_nmos w=2.30u l=0.13u ng=3
+XB4N b4 b3 vss vss sg13_lv_nmos w=2.55u l=0.13u ng=3  ; b4 falls in 38 ps
 XB5P db b4 vdd vdd sg13_lv_pmos w=9.55u l=0.13u ng=10
 XB5N db b4 vss vss sg13_lv_nmos w=5.45u l=0.13u ng=6
 
@@ -64,32 +66,33 @@ Cwdb db vss 2.0f
 
 * gated chains of the 8 and 16-unit legs
 * A NAND2 (pull-up) or NOR2 (pull-down) on y3 and the leg's code bit, then two inverters, the same
-* stage count after y3 as the main path. The last inverter takes the sizes of the gate it replaces with
-* its stack merged. The code device at the front is about twice the data device, off the data path.
-XP8A p8a y3 vdd vdd sg13_lv_pmos w=0.50u l=0.13u
+* stage count after y3 as the main path. The last inverter is sized for its leg's units and wiring, as
+* the other leg gates are. The code device at the front is four times the data device. It is off the
+* data path, so its width speeds the stacked edge without loading y3.
+XP8A p8a y3 vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; p8a rises in 37 ps
 XP8Q p8a cp3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled chain still
-XP8N p8a y3 p8s vss sg13_lv_nmos w=0.45u l=0.13u
-XP8M p8s cp3 vss vss sg13_lv_nmos w=0.90u l=0.13u
-XP8BP p8b p8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XP8BN p8b p8a vss vss sg13_lv_nmos w=0.55u l=0.13u
-XP16A p16a y3 vdd vdd sg13_lv_pmos w=0.90u l=0.13u
+XP8N p8a y3 p8s vss sg13_lv_nmos w=0.60u l=0.13u  ; p8a falls in 35 ps
+XP8M p8s cp3 vss vss sg13_lv_nmos w=2.40u l=0.13u ng=2  ; code bit, four times XP8N
+XP8BP p8b p8a vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=2  ; p8b rises in 38 ps
+XP8BN p8b p8a vss vss sg13_lv_nmos w=0.66u l=0.13u  ; p8b falls in 38 ps
+XP16A p16a y3 vdd vdd sg13_lv_pmos w=1.30u l=0.13u ng=2  ; p16a rises in 36 ps
 XP16Q p16a cp4 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled chain still
-XP16N p16a y3 p16s vss sg13_lv_nmos w=0.75u l=0.13u
-XP16M p16s cp4 vss vss sg13_lv_nmos w=1.50u l=0.13u
-XP16BP p16b p16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2
-XP16BN p16b p16a vss vss sg13_lv_nmos w=1.00u l=0.13u
-XN8A n8a y3 n8s vdd sg13_lv_pmos w=0.70u l=0.13u
-XN8Q n8s cnb3 vdd vdd sg13_lv_pmos w=1.40u l=0.13u
-XN8N n8a y3 vss vss sg13_lv_nmos w=0.30u l=0.13u
+XP16N p16a y3 p16s vss sg13_lv_nmos w=0.90u l=0.13u ng=2  ; p16a falls in 36 ps
+XP16M p16s cp4 vss vss sg13_lv_nmos w=3.60u l=0.13u ng=3  ; code bit, four times XP16N
+XP16BP p16b p16a vdd vdd sg13_lv_pmos w=2.10u l=0.13u ng=3  ; p16b rises in 38 ps
+XP16BN p16b p16a vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; p16b falls in 39 ps
+XN8A n8a y3 n8s vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; n8a rises in 37 ps
+XN8Q n8s cnb3 vdd vdd sg13_lv_pmos w=4.00u l=0.13u ng=4  ; code bit, four times XN8A
+XN8N n8a y3 vss vss sg13_lv_nmos w=0.50u l=0.13u  ; n8a falls in 35 ps
 XN8M n8a cnb3 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled chain still
-XN8BP n8b n8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XN8BN n8b n8a vss vss sg13_lv_nmos w=0.55u l=0.13u
-XN16A n16a y3 n16s vdd sg13_lv_pmos w=1.40u l=0.13u ng=2
-XN16Q n16s cnb4 vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=2
-XN16N n16a y3 vss vss sg13_lv_nmos w=0.50u l=0.13u
+XN8BP n8b n8a vdd vdd sg13_lv_pmos w=1.15u l=0.13u ng=2  ; n8b rises in 38 ps
+XN8BN n8b n8a vss vss sg13_lv_nmos w=0.64u l=0.13u  ; n8b falls in 39 ps
+XN16A n16a y3 n16s vdd sg13_lv_pmos w=1.80u l=0.13u ng=3  ; n16a rises in 36 ps
+XN16Q n16s cnb4 vdd vdd sg13_lv_pmos w=7.20u l=0.13u ng=5  ; code bit, four times XN16A
+XN16N n16a y3 vss vss sg13_lv_nmos w=0.80u l=0.13u  ; n16a falls in 36 ps
 XN16M n16a cnb4 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; holds a disabled chain still
-XN16BP n16b n16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2
-XN16BN n16b n16a vss vss sg13_lv_nmos w=1.00u l=0.13u
+XN16BP n16b n16a vdd vdd sg13_lv_pmos w=2.10u l=0.13u ng=3  ; n16b rises in 37 ps
+XN16BN n16b n16a vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; n16b falls in 38 ps
 
 * pull-up leg gates
 * Each leg's gate is sized for its units and the wiring that the core's extraction puts on its net.
@@ -110,10 +113,10 @@ XNAP3 gp3 d vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; 4 units, gp3 rises in 3
 XNAQ3 gp3 cp2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds a disabled leg off
 XNAN3 gp3 d nas3 vss sg13_lv_nmos w=0.95u l=0.13u ng=2  ; gp3 falls in 37 ps
 XNAM3 nas3 cp2 vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; code bit, wide to cut the stack's resistance
-XNAP4 gp4 p8b vdd vdd sg13_lv_pmos w=2.30u l=0.13u ng=2  ; 8 units, chain's last stage
-XNAN4 gp4 p8b vss vss sg13_lv_nmos w=1.20u l=0.13u ng=2
-XNAP5 gp5 p16b vdd vdd sg13_lv_pmos w=4.20u l=0.13u ng=5  ; 16 units, chain's last stage
-XNAN5 gp5 p16b vss vss sg13_lv_nmos w=2.30u l=0.13u ng=3
+XNAP4 gp4 p8b vdd vdd sg13_lv_pmos w=2.35u l=0.13u ng=3  ; 8 units, chain's last stage, gp4 rises in 37 ps
+XNAN4 gp4 p8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2  ; gp4 falls in 37 ps
+XNAP5 gp5 p16b vdd vdd sg13_lv_pmos w=4.30u l=0.13u ng=5  ; 16 units, chain's last stage, gp5 rises in 38 ps
+XNAN5 gp5 p16b vss vss sg13_lv_nmos w=2.40u l=0.13u ng=3  ; gp5 falls in 38 ps
 XNAP6 gp6 db vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=10  ; 32 units, gp6 rises in 37 ps
 XNAQ6 gp6 cp5 vdd vdd sg13_lv_pmos w=1.70u l=0.13u ng=2  ; holds a disabled leg off
 XNAN6 gp6 db nas6 vss sg13_lv_nmos w=5.35u l=0.13u ng=6  ; gp6 falls in 38 ps
@@ -123,7 +126,7 @@ XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; code bit, wide to 
 * NOR2 on the complement of the code bit, so a set bit turns its leg on. The NMOS gate nets carry about
 * twice the wiring of the PMOS ones, so these gates are larger than the pull-up's. The code PMOS at the
 * supply is about 4 times the data PMOS. The base leg is a plain inverter, as on the pull-up.
-XNOP0 gn0 d vdd vdd sg13_lv_pmos w=5.55u l=0.13u ng=8  ; 23 units
+XNOP0 gn0 d vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=8  ; 23 units, gn0 rises in 35 ps, a light load on d
 XNON0 gn0 d vss vss sg13_lv_nmos w=3.05u l=0.13u ng=4
 XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; 1 unit, gn1 rises in 35 ps
 XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; code bit, wide to cut the stack's resistance
@@ -137,10 +140,10 @@ XNOP3 gn3 d nos3 vdd sg13_lv_pmos w=1.55u l=0.13u ng=3  ; 4 units, gn3 rises in 
 XNOQ3 nos3 cnb2 vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=7  ; code bit, wide to cut the stack's resistance
 XNON3 gn3 d vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; gn3 falls in 39 ps
 XNOM3 gn3 cnb2 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
-XNOP4 gn4 n8b vdd vdd sg13_lv_pmos w=2.15u l=0.13u ng=3  ; 8 units, chain's last stage
-XNON4 gn4 n8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2
-XNOP5 gn5 n16b vdd vdd sg13_lv_pmos w=4.10u l=0.13u ng=5  ; 16 units, chain's last stage
-XNON5 gn5 n16b vss vss sg13_lv_nmos w=2.50u l=0.13u ng=3
+XNOP4 gn4 n8b vdd vdd sg13_lv_pmos w=2.20u l=0.13u ng=3  ; 8 units, chain's last stage, gn4 rises in 36 ps
+XNON4 gn4 n8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2  ; gn4 falls in 35 ps
+XNOP5 gn5 n16b vdd vdd sg13_lv_pmos w=4.20u l=0.13u ng=5  ; 16 units, chain's last stage, gn5 rises in 37 ps
+XNON5 gn5 n16b vss vss sg13_lv_nmos w=2.50u l=0.13u ng=3  ; gn5 falls in 35 ps
 XNOP6 gn6 db nos6 vdd sg13_lv_pmos w=9.65u l=0.13u ng=10  ; 32 units, gn6 rises in 38 ps
 XNOQ6 nos6 cnb5 vdd vdd sg13_lv_pmos w=37.65u l=0.13u ng=40  ; code bit, wide to cut the stack's resistance
 XNON6 gn6 db vss vss sg13_lv_nmos w=4.95u l=0.13u ng=9  ; gn6 falls in 37 ps

@@ -23,29 +23,29 @@ XNAP3 rp3 cal_en_p vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; as the pre-drive
 XNAQ3 rp3 trial_p2 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the pre-driver's XNAQ3
 XNAN3 rp3 cal_en_p nas3 vss sg13_lv_nmos w=0.95u l=0.13u ng=2  ; as the pre-driver's XNAN3
 XNAM3 nas3 trial_p2 vss vss sg13_lv_nmos w=3.25u l=0.13u ng=4  ; as the pre-driver's XNAM3
-XP8A p8a cal_en_p vdd vdd sg13_lv_pmos w=0.50u l=0.13u  ; as the pre-driver's XP8A
+XP8A p8a cal_en_p vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=2  ; as the pre-driver's XP8A
 XP8Q p8a trial_p3 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the pre-driver's XP8Q
-XP8N p8a cal_en_p p8s vss sg13_lv_nmos w=0.45u l=0.13u  ; as the pre-driver's XP8N
-XP8M p8s trial_p3 vss vss sg13_lv_nmos w=0.90u l=0.13u  ; as the pre-driver's XP8M
-XP8BP p8b p8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u  ; as the pre-driver's XP8BP
-XP8BN p8b p8a vss vss sg13_lv_nmos w=0.55u l=0.13u  ; as the pre-driver's XP8BN
-XNAP4 rp4 p8b vdd vdd sg13_lv_pmos w=2.30u l=0.13u ng=2  ; as the pre-driver's XNAP4
-XNAN4 rp4 p8b vss vss sg13_lv_nmos w=1.20u l=0.13u ng=2  ; as the pre-driver's XNAN4
-XP16A p16a cal_en_p vdd vdd sg13_lv_pmos w=0.90u l=0.13u  ; as the pre-driver's XP16A
+XP8N p8a cal_en_p p8s vss sg13_lv_nmos w=0.60u l=0.13u  ; as the pre-driver's XP8N
+XP8M p8s trial_p3 vss vss sg13_lv_nmos w=2.40u l=0.13u ng=2  ; as the pre-driver's XP8M
+XP8BP p8b p8a vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=2  ; as the pre-driver's XP8BP
+XP8BN p8b p8a vss vss sg13_lv_nmos w=0.66u l=0.13u  ; as the pre-driver's XP8BN
+XNAP4 rp4 p8b vdd vdd sg13_lv_pmos w=2.35u l=0.13u ng=3  ; as the pre-driver's XNAP4
+XNAN4 rp4 p8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2  ; as the pre-driver's XNAN4
+XP16A p16a cal_en_p vdd vdd sg13_lv_pmos w=1.30u l=0.13u ng=2  ; as the pre-driver's XP16A
 XP16Q p16a trial_p4 vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as the pre-driver's XP16Q
-XP16N p16a cal_en_p p16s vss sg13_lv_nmos w=0.75u l=0.13u  ; as the pre-driver's XP16N
-XP16M p16s trial_p4 vss vss sg13_lv_nmos w=1.50u l=0.13u  ; as the pre-driver's XP16M
-XP16BP p16b p16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2  ; as the pre-driver's XP16BP
-XP16BN p16b p16a vss vss sg13_lv_nmos w=1.00u l=0.13u  ; as the pre-driver's XP16BN
-XNAP5 rp5 p16b vdd vdd sg13_lv_pmos w=4.20u l=0.13u ng=5  ; as the pre-driver's XNAP5
-XNAN5 rp5 p16b vss vss sg13_lv_nmos w=2.30u l=0.13u ng=3  ; as the pre-driver's XNAN5
+XP16N p16a cal_en_p p16s vss sg13_lv_nmos w=0.90u l=0.13u ng=2  ; as the pre-driver's XP16N
+XP16M p16s trial_p4 vss vss sg13_lv_nmos w=3.60u l=0.13u ng=3  ; as the pre-driver's XP16M
+XP16BP p16b p16a vdd vdd sg13_lv_pmos w=2.10u l=0.13u ng=3  ; as the pre-driver's XP16BP
+XP16BN p16b p16a vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XP16BN
+XNAP5 rp5 p16b vdd vdd sg13_lv_pmos w=4.30u l=0.13u ng=5  ; as the pre-driver's XNAP5
+XNAN5 rp5 p16b vss vss sg13_lv_nmos w=2.40u l=0.13u ng=3  ; as the pre-driver's XNAN5
 XNAP6 rp6 cal_en_p vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=10  ; as the pre-driver's XNAP6
 XNAQ6 rp6 trial_p5 vdd vdd sg13_lv_pmos w=1.70u l=0.13u ng=2  ; as the pre-driver's XNAQ6
 XNAN6 rp6 cal_en_p nas6 vss sg13_lv_nmos w=5.35u l=0.13u ng=6  ; as the pre-driver's XNAN6
 XNAM6 nas6 trial_p5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; as the pre-driver's XNAM6
 
 * replica pull-down gates
-XNOP0 rn0 cal_en_nb vdd vdd sg13_lv_pmos w=5.55u l=0.13u ng=8  ; as the pre-driver's XNOP0
+XNOP0 rn0 cal_en_nb vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=8  ; as the pre-driver's XNOP0
 XNON0 rn0 cal_en_nb vss vss sg13_lv_nmos w=3.05u l=0.13u ng=4  ; as the pre-driver's XNON0
 XNOP1 rn1 cal_en_nb nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; as the pre-driver's XNOP1
 XNOQ1 nos1 trial_nb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; as the pre-driver's XNOQ1
@@ -59,21 +59,21 @@ XNOP3 rn3 cal_en_nb nos3 vdd sg13_lv_pmos w=1.55u l=0.13u ng=3  ; as the pre-dri
 XNOQ3 nos3 trial_nb2 vdd vdd sg13_lv_pmos w=6.40u l=0.13u ng=7  ; as the pre-driver's XNOQ3
 XNON3 rn3 cal_en_nb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=2  ; as the pre-driver's XNON3
 XNOM3 rn3 trial_nb2 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XNOM3
-XN8A n8a cal_en_nb n8s vdd sg13_lv_pmos w=0.70u l=0.13u  ; as the pre-driver's XN8A
-XN8Q n8s trial_nb3 vdd vdd sg13_lv_pmos w=1.40u l=0.13u  ; as the pre-driver's XN8Q
-XN8N n8a cal_en_nb vss vss sg13_lv_nmos w=0.30u l=0.13u  ; as the pre-driver's XN8N
+XN8A n8a cal_en_nb n8s vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; as the pre-driver's XN8A
+XN8Q n8s trial_nb3 vdd vdd sg13_lv_pmos w=4.00u l=0.13u ng=4  ; as the pre-driver's XN8Q
+XN8N n8a cal_en_nb vss vss sg13_lv_nmos w=0.50u l=0.13u  ; as the pre-driver's XN8N
 XN8M n8a trial_nb3 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XN8M
-XN8BP n8b n8a vdd vdd sg13_lv_pmos w=1.00u l=0.13u  ; as the pre-driver's XN8BP
-XN8BN n8b n8a vss vss sg13_lv_nmos w=0.55u l=0.13u  ; as the pre-driver's XN8BN
-XNOP4 rn4 n8b vdd vdd sg13_lv_pmos w=2.15u l=0.13u ng=3  ; as the pre-driver's XNOP4
+XN8BP n8b n8a vdd vdd sg13_lv_pmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XN8BP
+XN8BN n8b n8a vss vss sg13_lv_nmos w=0.64u l=0.13u  ; as the pre-driver's XN8BN
+XNOP4 rn4 n8b vdd vdd sg13_lv_pmos w=2.20u l=0.13u ng=3  ; as the pre-driver's XNOP4
 XNON4 rn4 n8b vss vss sg13_lv_nmos w=1.30u l=0.13u ng=2  ; as the pre-driver's XNON4
-XN16A n16a cal_en_nb n16s vdd sg13_lv_pmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XN16A
-XN16Q n16s trial_nb4 vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=2  ; as the pre-driver's XN16Q
-XN16N n16a cal_en_nb vss vss sg13_lv_nmos w=0.50u l=0.13u  ; as the pre-driver's XN16N
+XN16A n16a cal_en_nb n16s vdd sg13_lv_pmos w=1.80u l=0.13u ng=3  ; as the pre-driver's XN16A
+XN16Q n16s trial_nb4 vdd vdd sg13_lv_pmos w=7.20u l=0.13u ng=5  ; as the pre-driver's XN16Q
+XN16N n16a cal_en_nb vss vss sg13_lv_nmos w=0.80u l=0.13u  ; as the pre-driver's XN16N
 XN16M n16a trial_nb4 vss vss sg13_lv_nmos w=0.30u l=0.13u  ; as the pre-driver's XN16M
-XN16BP n16b n16a vdd vdd sg13_lv_pmos w=1.85u l=0.13u ng=2  ; as the pre-driver's XN16BP
-XN16BN n16b n16a vss vss sg13_lv_nmos w=1.00u l=0.13u  ; as the pre-driver's XN16BN
-XNOP5 rn5 n16b vdd vdd sg13_lv_pmos w=4.10u l=0.13u ng=5  ; as the pre-driver's XNOP5
+XN16BP n16b n16a vdd vdd sg13_lv_pmos w=2.10u l=0.13u ng=3  ; as the pre-driver's XN16BP
+XN16BN n16b n16a vss vss sg13_lv_nmos w=1.15u l=0.13u ng=2  ; as the pre-driver's XN16BN
+XNOP5 rn5 n16b vdd vdd sg13_lv_pmos w=4.20u l=0.13u ng=5  ; as the pre-driver's XNOP5
 XNON5 rn5 n16b vss vss sg13_lv_nmos w=2.50u l=0.13u ng=3  ; as the pre-driver's XNON5
 XNOP6 rn6 cal_en_nb nos6 vdd sg13_lv_pmos w=9.65u l=0.13u ng=10  ; as the pre-driver's XNOP6
 XNOQ6 nos6 trial_nb5 vdd vdd sg13_lv_pmos w=37.65u l=0.13u ng=40  ; as the pre-driver's XNOQ6
@@ -105,9 +105,10 @@ XTZ zq vss vss vss sg13_lv_nmos w=0.50u l=0.5u
 * Both stages ran at fan-out 4 of each bit's own load when sized. The loads in the comments were counted
 * before the pre-driver's code NMOS (NAND2) grew about 2.1 times and its code PMOS (NOR2) about 3.4
 * times for the drawn core's wiring. The drivers were not resized, so the pull-down lines now spread
-* 55 ps at slow_cold (apply_skew record). Bits 3 and 4 of each half now feed only the small gates at
-* the front of the pre-driver's 8 and 16-unit chains, about a sixth of the loads counted here, so those
-* four lines switch earlier than the others; the apply_skew record predates that. The first stages' inputs differ 4 times from
+* 55 ps at slow_cold (apply_skew record). Bits 3 and 4 of each half now feed only the code devices at
+* the front of the pre-driver's 8 and 16-unit chains, about half of the loads counted here on the
+* pull-up lines and 80 to 93% on the pull-down lines, so the pull-up's two lines switch earlier than the
+* others. The apply_skew record predates that. The first stages' inputs differ 4 times from
 * bit 0 to bit 5, so the logic's boundary cell was 26 ps slower on bit 5 at slow_cold, and a change
 * from 31 to 32 passed the pull-up through code 0; the dummies below level those inputs.
 XAp0P cp0_i applied_p0 vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=2  ; load about 72 um of gate
