@@ -244,3 +244,27 @@ Single via cuts in the drawn core's current paths
    resistors that end at the devices' own contacts, and the cuts at their maximum give the rest. The
    arrays raised each slice's extracted drain-node capacitance from 66 to 127 fF and its gate nets' by
    0.1 to 4.9 fF.
+
+Pair power stepping with the code
+   The taper branch of the 8 and 32-unit legs ran whenever either half set bit 3 or bit 5, so the
+   pre-drivers' power jumped where the trim crosses bit 3. The power bench at typical on the old
+   pre-driver (schematic) gave 1.012 mW a pair at codes 19 and 15 and 1.395 mW at 20 and 16, and the
+   twelve pairs spread 4.78 mW over the codes within 4 of the trim. Each 8 and 16-unit leg now has a
+   chain of its own from y3, a NAND2 (pull-up) or NOR2 (pull-down) with the code bit at its front and
+   then two inverters, so a leg that its code disables keeps its chain still. The base legs are plain
+   inverters, the 1, 2 and 4-unit legs stay on the main path's last stage, and only the 32-unit legs
+   keep the branch, now gated by bit 5 of either half. The power bench then gave 0.897 to 1.0375 mW a
+   pair from codes 16 and 12 to 24 and 20, and the twelve pairs spread 1.69 mW (schematic). With every
+   leg gate driven by an ideal 40 ps edge they still spread 0.73 mW (``make power-floor``,
+   ``records/power_floor.txt``). That is the slices' own gate charge, so the 0.5 mW row stays open.
+
+   The chains then failed the drive bench at slow_cold with 54.1 ps against the 40 ps row (schematic).
+   The fronts and middle inverters of the chains switched in 43 to 54 ps, and y3, which drives y4 and
+   the four fronts, in 41.5 ps. The chains' stages now run at a fan-out near 2 with their code devices
+   four times the data devices, y3 grew 1.4 times, x 1.25 to 1.35 times and y1, y2, y4 and d 1.1 to 1.2
+   times. That left the mux's am node at the limit, as the data lines fix its input devices, so its
+   static hold PMOS went to minimum width and its static NMOS now sets am's fall against its rise for
+   the pads' common mode. The drive bench (schematic) now gives a worst edge of 39.29 ps at slow_cold,
+   30.42 ps at typical, 21.89 ps at fast_cold and 43.97 ps at slow_hot, jitter of 2.03 ps or less, and
+   35.2 mV of common-mode ripple at slow_cold (44.7 mV before). The power bench at typical gives 0.958
+   to 1.104 mW a pair, at most 0.038 mW a code, and a twelve-pair spread of 1.76 mW (schematic).
