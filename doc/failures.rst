@@ -268,3 +268,9 @@ Pair power stepping with the code
    30.42 ps at typical, 21.89 ps at fast_cold and 43.97 ps at slow_hot, jitter of 2.03 ps or less, and
    35.2 mV of common-mode ripple at slow_cold (44.7 mV before). The power bench at typical gives 0.958
    to 1.104 mW a pair, at most 0.038 mW a code, and a twelve-pair spread of 1.76 mW (schematic).
+
+   The whole bench at typical (``signoff sim`` with no mismatch samples, schematic pre-drivers,
+   extracted core) draws 27.51 mW after the resizing and 26.77 mW on the chains before it, so the
+   26 mW row was already missed with the chains and the resizing costs 0.74 mW more. The same runs
+   give 48.9 mV of common-mode ripple (53.1 mV before), pads rising in 53.4 ps (53.7 ps) and falling
+   in 60.3 ps (61.9 ps) against the 60 ps row, and an eye of 491 mV and 0.779 UI (489 mV and 0.782 UI).
