@@ -261,14 +261,14 @@ Pair power stepping with the code
    The chains then failed the drive bench at slow_cold with 54.1 ps against the 40 ps row (schematic).
    The fronts and middle inverters of the chains switched in 43 to 54 ps, and y3, which drives y4 and
    the four fronts, in 41.5 ps. The chains' stages now run at a fan-out near 2 with their code devices
-   four times the data devices, y3 grew 1.4 times, x 1.25 to 1.35 times and y1, y2, y4 and d 1.08 to 1.17
-   times. That left the mux's am node at the limit, as the data lines fix its input devices, so its
+   four times the data devices, y3 grew 1.4 times, x 1.25 to 1.35 times and y1, y2, y4 and d 1.08 to
+   1.17 times. That left the mux's am node at the limit, as the data lines fix its input devices, so its
    static hold PMOS went to minimum width and its static NMOS now sets am's fall against its rise for
    the pads' common mode. The drive and power benches' dummy mux inputs follow both. The drive bench
-   (schematic) now gives a worst edge of 39.29 ps at slow_cold,
-   30.42 ps at typical, 21.89 ps at fast_cold and 43.97 ps at slow_hot, jitter of 2.03 ps or less, and
-   35.2 mV of common-mode ripple at slow_cold (44.7 mV before). The power bench at typical gives 0.958
-   to 1.104 mW a pair, at most 0.038 mW a code, and a twelve-pair spread of 1.76 mW (schematic).
+   (schematic) now gives a worst edge of 39.29 ps at slow_cold, 30.42 ps at typical, 21.89 ps at
+   fast_cold and 43.97 ps at slow_hot, jitter of 2.03 ps or less, and 35.2 mV of common-mode ripple at
+   slow_cold (44.7 mV before). The power bench at typical gives 0.958 to 1.104 mW a pair, at most 0.038
+   mW a code, and a twelve-pair spread of 1.76 mW (schematic).
 
    The whole bench at typical (``signoff sim`` with no mismatch samples, schematic pre-drivers,
    extracted core) draws 27.51 mW after the resizing and 26.77 mW on the chains before it, so the
