@@ -102,14 +102,14 @@ dict set row(n) stack 11
 # whole row and runs less than 1 um beside a middle-node line. The N ring's Metal1 is 0.405 um wide.
 dict set row(p) line_m2 {-0.245 -0.045}
 dict set row(p) bars {2 4 6 8}
-dict set row(p) bar_metal {-0.245 0.59}
-dict set row(p) bar_via {-0.195 0.54}
-dict set row(p) rail_m2 {-0.75 -0.455}
+dict set row(p) drain_stack {}
+dict set row(p) drain_bar {m3 -0.19 0.19 -0.245 0.59}
 dict set row(n) line_m2 {-0.665 -0.465}
 dict set row(n) fat_m2 {-1.085 -1.15}
 dict set row(n) bars {11}
-dict set row(n) bar_metal {-1.15 -0.03}
-dict set row(n) bar_via {-1.1 -0.07}
+dict set row(n) drain_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515
+    via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
+dict set row(n) drain_bar {m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2}
 dict set row(n) rail_m1 {-1.295 -0.89}
 
 # Rows, bottom to top
@@ -196,15 +196,10 @@ proc draw_row {kind y pieces} {
         }
     }
 
-    # Rail strap on the P sources, or the N ring widened
-    if {$kind eq "p"} {
-        lassign $rail_m2 low high
-        rect m2 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
-        # one cut a source strip: two fingers, 0.12 mA at most
-        foreach net $strips x $xs {
-            if {$net eq $rail} {via via1 $x [expr {$y + ($low + $high) / 2}]}
-        }
-    } else {
+    # N ring widened
+    # The P sources keep to their ring: a Metal2 strap beside the drain line added 13 fF to the drain
+    # node, and at the trim a P row's half carries well under the ring's 0.18 mA.
+    if {$kind eq "n"} {
         lassign $rail_m1 low high
         rect m1 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
     }
@@ -311,35 +306,28 @@ proc draw_block {kind bottom what track_low track_high} {
     set gate0 [dict get $row($kind) gate0]
     set step [dict get $row($kind) pitch]
 
-    # Drain bars, from the lowest drain line to the highest, with the cuts of each row beside it
-    # A P row's pads take 2 cuts a level on each bar they reach (up to 0.33 mA a bar). An N row takes 3
-    # on its one bar (0.12 mA a cut at 0.37 mA). The cuts stop short of the next row's, so that each
-    # row's current rises where it joins the bar.
-    lassign [dict get $row($kind) bar_metal] metal_low metal_high
-    lassign [dict get $row($kind) bar_via] via_low via_high
+    # Drain stacks, one a row on each bar track it reaches
+    # A P row's pads take 2 cuts a level on each track (up to 0.33 mA a track) and rise to a Metal5
+    # strap that runs to the trunk. Its Metal3 pads run on as bars through the block, so that a row
+    # shares the Via3 and Via4 cuts of the others. An N row's wide Metal2 end takes its Via2 cuts
+    # left of the track, and its Metal3 and Metal4 column stands 0.48 um from the rail spine, under the
+    # trunk. Only the P block's Metal3 runs the block high: bars on the other levels put the drain node
+    # beside the gate tracks and the spines.
     foreach t [dict get $row($kind) bars] {
         if {![info exists ::bar_rows($kind,$t)]} continue
         set ys $::bar_rows($kind,$t)
         unset ::bar_rows($kind,$t)
-        set low [expr {[tcl::mathfunc::min {*}$ys] + $metal_low}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + $metal_high}]
         set x [expr {$gate0 + $t * $step}]
-        if {$kind eq "p"} {
-            foreach layer {m3 m4} {rect $layer [expr {$x - 0.19}] $low [expr {$x + 0.19}] $high}
-            set vias [list via3 [expr {$x - 0.105}] [expr {$x + 0.105}] via4 [expr {$x - 0.105}] [expr {$x + 0.105}]]
-        } else {
-            # Metal2 starts 0.21 um past the longest middle-node line. Metal3 and Metal4, wider than
-            # 0.39 um, keep 0.24 um from the spines and the last gate track.
-            rect m2 [expr {$x + 0.07}] $low [expr {$x + 0.405}] $high
-            rect m3 [expr {$x - 0.18}] $low [expr {$x + 0.405}] $high
-            rect m4 [expr {$x - 0.2}] $low [expr {$x + 0.405}] $high
-            set vias [list via2 [expr {$x + 0.15}] [expr {$x + 0.36}] via3 [expr {$x - 0.105}] [expr {$x + 0.105}] \
-                via4 [expr {$x - 0.035}] [expr {$x + 0.175}]]
+        foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_bar] {
+            rect $layer [expr {$x + $x1}] [expr {[tcl::mathfunc::min {*}$ys] + $y1}] \
+                [expr {$x + $x2}] [expr {[tcl::mathfunc::max {*}$ys] + $y2}]
         }
-        foreach y $ys {
-            foreach {layer x1 x2} $vias {rect $layer $x1 [expr {$y + $via_low}] $x2 [expr {$y + $via_high}]}
+        foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_stack] {
+            foreach y $ys {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
         }
+        if {$kind eq "p"} {lappend ::p_bars $x [expr {[tcl::mathfunc::min {*}$ys] + [lindex [dict get $row(p) drain_bar] 3]}]}
     }
+
     dict for {net heights} $rows_of {
         if {![info exists track($kind,$net)]} continue
         set x [expr {$gate0 + $track($kind,$net) * $step}]
@@ -403,24 +391,23 @@ proc draw_column {name up role down} {
     load $name
     draw_block n [dict get $row(n) ring] $down $edge_low ""
     draw_resistor $r_y $role
+    set ::p_bars {}
     draw_block p $p_y $up "" $edge_high
     rect m1 -2.0 $n_top 2.0 [expr {$r_y - 3.91}]
-    set low [expr {$r_y + 3.28 - 0.3}]
-    set high [expr {$r_y + 3.28 + 0.3}]
-    if {$down ne "dummy"} {set low [expr {[dict get $row(n) ring] + [lindex [dict get $row(n) bar_metal] 0]}]}
-    if {$up ne "dummy"} {set high [expr {$p_y + ($rows(p) - 1) * $pitch(p) + [dict get $row(p) ysd] + [dict get $row(p) drv_via] + 0.3}]}
     if {$role eq "dummy"} return
 
-    # Trunk, widened over the P block's drain bars
-    # 1.88 um of Metal5 at its narrowest, past the pad's head: 1.375 mA against 1.88 mA. Over the N
-    # block it stays narrow: widened to the column it took 0.3 ohm off the pull-down and added 18 fF
-    # to the drain node.
-    rect m5 1.5 $low 3.38 $high
-    if {$up ne "dummy"} {
-        set left [expr {[dict get $row(p) gate0] + [tcl::mathfunc::min {*}[dict get $row(p) bars]] * [dict get $row(p) pitch] - 0.24}]
-        set top [expr {$p_y + ($rows(p) - 1) * $pitch(p) + [dict get $row(p) yg] + [dict get $row(p) gate_via] + [lindex [dict get $row(p) gate_pad] 1]}]
-        rect m5 $left [expr {$p_y + [lindex [dict get $row(p) line_m2] 0]}] 3.38 $top
+    # P drain bars down to the upper head's Metal3 plate
+    # The P current reaches R_s on Metal3 alone, 4 bars of 0.38 um (0.28 mA each at 1.1 mA), and
+    # the trunk serves the N block only.
+    foreach {x bottom} $::p_bars {rect m3 [expr {$x - 0.19}] [expr {$r_y + 3.4}] [expr {$x + 0.19}] $bottom}
+
+    # Trunk from the N block's stacks to the upper head
+    # 1.88 um of Metal5 at its narrowest, past the pad's head: 1.375 mA against 1.88 mA.
+    set low [expr {$r_y + 3.28 - 0.3}]
+    if {$down ne "dummy"} {
+        set low [expr {[dict get $row(n) ring] + [tcl::mathfunc::min {*}[lmap {layer x1 x2 y1 y2} [dict get $row(n) drain_bar] {set y1}]]}]
     }
+    rect m5 1.5 $low 3.38 [expr {$r_y + 3.28 + 0.3}]
 }
 
 puts "ludvane_core: drawing the columns"
