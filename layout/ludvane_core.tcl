@@ -117,7 +117,7 @@ dict set row(n) rail_m1 {-1.295 -0.89}
 # around the leg's middle node. The half unit sits at a row end so that the replica's copy of it can
 # be a shorted dummy without moving any other strip.
 set plan(p) {
-    {{6 11}} {{6 11}} {{5 11}} {{0 11}} {{1 1} {6 10}} {{half 2} {0 9}} {{2 2} {4 8} {0 1}}
+    {{0 11}} {{half 2} {0 9}} {{6 11}} {{6 11}} {{1 1} {6 10}} {{5 11}} {{2 2} {4 8} {0 1}}
     {{dummy 2} {5 5} {3 4}}
 }
 set plan(n) {
