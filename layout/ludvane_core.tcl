@@ -110,6 +110,8 @@ dict set row(n) bars {11}
 dict set row(n) drain_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515
     via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
 dict set row(n) drain_bar {m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2}
+dict set row(n) base_stack {m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 via2 -1.035 0.115 -1.55 -0.515}
+dict set row(p) base_stack {}
 dict set row(n) rail_m1 {-1.295 -0.89}
 
 # Rows, bottom to top
@@ -121,8 +123,8 @@ set plan(p) {
     {{dummy 2} {5 5} {3 4}}
 }
 set plan(n) {
-    {{dummy 8} {2 4}} {{3 8} {4 4}} {{4 12}} {{1 2} {0 6} {half 4}} {{0 12}} {{0 12}} {{0 12}}
-    {{5 12}} {{5 12}} {{6 4} {5 8}} {{6 12}} {{6 12}} {{6 12}} {{6 12}} {{6 12}}
+    {{dummy 8} {2 4}} {{3 8} {4 4}} {{4 12}} {{5 12}} {{5 12}} {{6 4} {5 8}} {{6 12}} {{6 12}} {{6 12}}
+    {{6 12}} {{6 12}} {{1 2} {0 6} {half 4}} {{0 12}} {{0 12}} {{0 12}}
 }
 
 # Track of each gate and middle node
@@ -227,6 +229,7 @@ proc draw_row {kind y pieces} {
                 rect via2 [expr {$x - 0.105}] [expr {$middle - 0.305}] [expr {$x + 0.105}] [expr {$middle + 0.305}]
             }
             lappend ::bar_rows($kind,$t) $y
+            if {[lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0} {lappend ::base_rows($kind,$t) $y}
         }
     }
 
@@ -324,6 +327,12 @@ proc draw_block {kind bottom what track_low track_high} {
         }
         foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_stack] {
             foreach y $ys {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
+        }
+        if {[info exists ::base_rows($kind,$t)]} {
+            foreach {layer x1 x2 y1 y2} [dict get $row($kind) base_stack] {
+                foreach y $::base_rows($kind,$t) {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
+            }
+            unset ::base_rows($kind,$t)
         }
         if {$kind eq "p"} {lappend ::p_bars $x [expr {[tcl::mathfunc::min {*}$ys] + [lindex [dict get $row(p) drain_bar] 3]}]}
     }
