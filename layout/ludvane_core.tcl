@@ -108,9 +108,10 @@ dict set row(n) line_m2 {-0.665 -0.465}
 dict set row(n) fat_m2 {-1.085 -1.15}
 dict set row(n) bars {11}
 dict set row(n) drain_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515
-    via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
-dict set row(n) drain_bar {m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2}
-dict set row(n) base_stack {m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 via2 -1.035 0.115 -1.55 -0.515}
+    m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2 via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
+dict set row(n) drain_bar {}
+dict set row(n) base_stack {m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
+    via2 -1.035 0.115 -1.55 -0.515 via3 -1.035 0.115 -1.55 -0.515 via4 -1.035 0.115 -1.55 -0.25}
 dict set row(p) base_stack {}
 dict set row(n) rail_m1 {-1.295 -0.89}
 
@@ -411,12 +412,18 @@ proc draw_column {name up role down} {
     foreach {x bottom} $::p_bars {rect m3 [expr {$x - 0.19}] [expr {$r_y + 3.4}] [expr {$x + 0.19}] $bottom}
 
     # Trunk from the N block's stacks to the upper head
-    # 1.88 um of Metal5 at its narrowest, past the pad's head: 1.375 mA against 1.88 mA.
+    # 1.6 um of Metal5 from the sixth N row up, past the pad's head: 1.375 mA against 1.6 mA. The
+    # five rows below carry less than a third of the current and take 0.8 um. It keeps 0.32 um from
+    # the rail spine.
+    set top [expr {$r_y + 3.28 + 0.3}]
     set low [expr {$r_y + 3.28 - 0.3}]
     if {$down ne "dummy"} {
-        set low [expr {[dict get $row(n) ring] + [tcl::mathfunc::min {*}[lmap {layer x1 x2 y1 y2} [dict get $row(n) drain_bar] {set y1}]]}]
+        set low [expr {[dict get $row(n) ring] + [tcl::mathfunc::min {*}[lmap {layer x1 x2 y1 y2} [dict get $row(n) drain_stack] {set y1}]]}]
+        set middle [expr {$low + 5 * $pitch(n)}]
+        rect m5 2.5 $low 3.3 $middle
+        set low $middle
     }
-    rect m5 1.5 $low 3.38 [expr {$r_y + 3.28 + 0.3}]
+    rect m5 1.7 $low 3.3 $top
 }
 
 puts "ludvane_core: drawing the columns"
