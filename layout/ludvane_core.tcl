@@ -96,14 +96,17 @@ dict set row(n) stack 11
 # fast_cold), one row up to about 0.65 mA (the base leg's 11 P fingers near code 0). At 125 C a cut of
 # Via1 to Via4 takes 0.2 mA, Metal1 narrower than 0.36 um 0.18 mA, Metal2 to Metal5 narrower than
 # 0.3 um 0.3 mA and wider 1 mA/um.
-# P drains rise on each free track through 2 Via2 cuts and Metal3 and Metal4 bars, and P sources
-# leave on a Metal2 strap that the drain bars would cross on Metal2. The N drains reach one bar, at
-# the row end, on a line that widens to 0.685 um (0.37 mA) over its last 1.3 um, where it carries the
-# whole row and runs less than 1 um beside a middle-node line. The N ring's Metal1 is 0.405 um wide.
+# P drains take 2 Via2 cuts on each free track to Metal3 bars, which run down to the upper head of
+# R_s. P sources keep to their ring: a Metal2 strap beside the drain line added 13 fF to the drain
+# node, and at the trim a P row's half stays under the ring's 0.18 mA. Each N row's drain line
+# widens to 0.685 um over its last 1.1 um, where it carries the whole row and runs less than 1 um
+# beside a middle-node line, and rises there through Via2 to Via4 under the trunk. The rows of the
+# base leg, which carry all of the current at code 0, take larger arrays.
 dict set row(p) line_m2 {-0.245 -0.045}
 dict set row(p) bars {2 4 6 8}
 dict set row(p) drain_stack {}
 dict set row(p) drain_bar {m3 -0.19 0.19 -0.245 0.59}
+dict set row(p) base_stack {}
 dict set row(n) line_m2 {-0.665 -0.465}
 dict set row(n) fat_m2 {-1.085 -1.15}
 dict set row(n) bars {11}
@@ -112,13 +115,12 @@ dict set row(n) drain_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1
 dict set row(n) drain_bar {}
 dict set row(n) base_stack {m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
     via2 -1.035 0.115 -1.55 -0.515 via3 -1.035 0.115 -1.55 -0.515 via4 -1.035 0.115 -1.55 -0.25}
-dict set row(p) base_stack {}
-dict set row(n) rail_m1 {-1.295 -0.89}
 
 # Rows, bottom to top
 # A piece is a leg's gate (its binary weight) and its fingers. N fingers come in units of two in series
 # around the leg's middle node. The half unit sits at a row end so that the replica's copy of it can
-# be a shorted dummy without moving any other strip.
+# be a shorted dummy without moving any other strip. The base leg's rows lie next to R_s, where
+# their current has the shortest way to it.
 set plan(p) {
     {{0 11}} {{half 2} {0 9}} {{6 11}} {{6 11}} {{1 1} {6 10}} {{5 11}} {{2 2} {4 8} {0 1}}
     {{dummy 2} {5 5} {3 4}}
@@ -199,13 +201,6 @@ proc draw_row {kind y pieces} {
         }
     }
 
-    # N ring widened
-    # The P sources keep to their ring: a Metal2 strap beside the drain line added 13 fF to the drain
-    # node, and at the trim a P row's half carries well under the ring's 0.18 mA.
-    if {$kind eq "n"} {
-        lassign $rail_m1 low high
-        rect m1 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
-    }
 
     # Drain line, and its pads up to the drain bars
     if {[llength $drains]} {
@@ -311,12 +306,10 @@ proc draw_block {kind bottom what track_low track_high} {
     set step [dict get $row($kind) pitch]
 
     # Drain stacks, one a row on each bar track it reaches
-    # A P row's pads take 2 cuts a level on each track (up to 0.33 mA a track) and rise to a Metal5
-    # strap that runs to the trunk. Its Metal3 pads run on as bars through the block, so that a row
-    # shares the Via3 and Via4 cuts of the others. An N row's wide Metal2 end takes its Via2 cuts
-    # left of the track, and its Metal3 and Metal4 column stands 0.48 um from the rail spine, under the
-    # trunk. Only the P block's Metal3 runs the block high: bars on the other levels put the drain node
-    # beside the gate tracks and the spines.
+    # A P row's pads take 2 Via2 cuts on each track (up to 0.33 mA a track) to Metal3 bars through
+    # the block. An N row's wide Metal2 end takes its Via2 cuts left of the track, and its Metal3 and
+    # Metal4 column stands 0.48 um from the rail spine, under the trunk. Bars the block high on other
+    # levels, or beside the spines, put the drain node next to the gate tracks and the rails.
     foreach t [dict get $row($kind) bars] {
         if {![info exists ::bar_rows($kind,$t)]} continue
         set ys $::bar_rows($kind,$t)
