@@ -244,3 +244,23 @@ Single via cuts in the drawn core's current paths
    resistors that end at the devices' own contacts, and the cuts at their maximum give the rest. The
    arrays raised each slice's extracted drain-node capacitance from 66 to 127 fF and its gate nets' by
    0.1 to 4.9 fF.
+
+Pad capacitance of the drawn core after the via arrays
+   The arrays above raised the core's largest pad capacitance to 420 to 638 fF over the corners
+   against 500, with 638 at slow_hot (sign-off run of ``signoff/core.toml``, extracted layout). Their
+   straps sat beside the gate tracks and the rail spines: the P drain bars on Metal3 and Metal4 with a
+   Metal5 plate over the P block, a Metal2 source strap 0.21 um beside each P drain line, the N drain
+   bars on Metal2 to Metal4 0.24 um from the vss spine, and a widened N ring. Each slice's drain node
+   went from 66 to 127 fF and the pad net from 76 to 164 fF. The redraw takes the P drains to R_s on
+   Metal3 bars alone, which run down to the upper head's plate, so the trunk serves the N block only
+   and tapers. Each N row rises on its own stack 0.48 um from the spine, the rows of the base leg lie
+   next to R_s in both blocks with larger arrays in the N ones, and the P source strap and the widened
+   N ring are gone. The drain node is now 78 to 79 fF, the pad net 159 fF and the core 2296 fF in all
+   (``make core-netlist``, merged extraction). The pad capacitance is 407, 511, 476 and 335 fF at
+   typical, slow_hot, slow_cold and fast_cold (sign-off run of ``signoff/core.toml``, extracted
+   layout), so slow_hot still misses 500. The layout before the arrays gives 456 fF there with the
+   same bench, so most of what remains lies in the devices behind R_s rather than in the wiring.
+   The series wiring at code 0 fell from 7.57 to 7.45 ohm at typical and from 18.10 to 17.81 ohm at
+   slow_hot, the current stays within 0.94 of its 125 C limit, and the replica differs by -0.12 to
+   +0.56 ohm (same run). Moving the base leg's N rows to the top lengthened the gate tracks of legs 0
+   and 1 in the pull-down: gn0 and gn1 carry 2.8 and 4.3 fF more than before the arrays.
