@@ -259,7 +259,8 @@ Pad capacitance of the drawn core after the via arrays
    (``make core-netlist``, merged extraction). The pad capacitance is 407, 511, 476 and 335 fF at
    typical, slow_hot, slow_cold and fast_cold (sign-off run of ``signoff/core.toml``, extracted
    layout), so slow_hot still misses 500. The layout before the arrays gives 456 fF there with the
-   same bench, so most of what remains lies in the devices behind R_s rather than in the wiring.
+   same bench (``signoff sim signoff/core.toml core_cap --corner slow_hot``, extracted layout), so
+   420 fF at slow_hot needs less drain wiring than even that layout had.
    The series wiring at code 0 fell from 7.57 to 7.45 ohm at typical and from 18.10 to 17.81 ohm at
    slow_hot, the current stays within 0.94 of its 125 C limit, and the replica differs by -0.12 to
    +0.56 ohm (same run). Moving the base leg's N rows to the top lengthened the gate tracks of legs 0
