@@ -360,18 +360,24 @@ proc draw_resistor {y role} {
     }
 
     # Head plates over half the body and the column's width
-    # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). Metal2 to Metal4 take 136
-    # Via2 and Via3 cuts (8 x 17), and Via4 128 at the trunk's head and 80 at the pad's, whose Metal5
-    # leaves the trunk its way past. 1.375 mA is then 0.02 mA a cut, and a head's cuts 0.8 ohm at
-    # 20 ohm a cut.
+    # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). The trunk's head takes 136
+    # Via2 cuts (8 x 17), about 100 Via3 and 100 Via4, the pad's head about 95 Via2 and Via3 and 80
+    # Via4. 1.375 mA is then under 0.02 mA a cut. The pad's Metal3 to Metal5 stop short of the trunk
+    # that passes them on Metal5, and the trunk's Metal4 and Metal5, which carry the N current alone,
+    # start 1 um from the body's centre: both keep the drain node off the pad.
     foreach side {1 -1} {
-        set right [expr {$side > 0 ? 3.38 : 1.25}]
+        set right [expr {$side > 0 ? 3.5 : 1.5}]
+        set top_right [expr {$side > 0 ? 3.38 : 1.25}]
+        set start [expr {$side > 0 ? 1.0 : 0.3}]
         band m1 -1.98 1.98 $y $side 0.3 3.2
         band via1 -1.88 1.88 $y $side 0.35 2.93
-        foreach layer {m2 m3 m4} {band $layer -3.5 3.5 $y $side 0.3 3.75}
-        foreach layer {via2 via3} {band $layer -3.4 3.4 $y $side 0.35 3.7}
-        band m5 -3.38 $right $y $side 0.3 3.75
-        band via4 -3.28 [expr {$right - 0.1}] $y $side 0.35 3.7
+        band m2 -3.5 3.5 $y $side 0.3 3.75
+        band m3 -3.5 $right $y $side 0.3 3.75
+        band via2 -3.4 [expr {$right - 0.1}] $y $side 0.35 3.7
+        band m4 -3.5 $right $y $side $start 3.75
+        band via3 -3.4 [expr {$right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
+        band m5 -3.38 $top_right $y $side $start 3.75
+        band via4 -3.28 [expr {$top_right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
     }
 
     # TopVia1 and TopVia2 under the pad's head
