@@ -250,18 +250,20 @@ Pad capacitance of the drawn core after the via arrays
    against 500, with 638 at slow_hot (sign-off run of ``signoff/core.toml``, extracted layout). Their
    straps sat beside the gate tracks and the rail spines: the P drain bars on Metal3 and Metal4 with a
    Metal5 plate over the P block, a Metal2 source strap 0.21 um beside each P drain line, the N drain
-   bars on Metal2 to Metal4 0.24 um from the vss spine, and a widened N ring. Each slice's drain node
-   went from 66 to 127 fF and the pad net from 76 to 164 fF. The redraw takes the P drains to R_s on
-   Metal3 bars alone, which run down to the upper head's plate, so the trunk serves the N block only
-   and tapers. Each N row rises on its own stack 0.48 um from the spine, the rows of the base leg lie
-   next to R_s in both blocks with larger arrays in the N ones, and the P source strap and the widened
-   N ring are gone. The drain node is now 78 to 79 fF, the pad net 159 fF and the core 2296 fF in all
-   (``make core-netlist``, merged extraction). The pad capacitance is 407, 511, 476 and 335 fF at
-   typical, slow_hot, slow_cold and fast_cold (sign-off run of ``signoff/core.toml``, extracted
-   layout), so slow_hot still misses 500. The layout before the arrays gives 456 fF there with the
-   same bench (``signoff sim signoff/core.toml core_cap --corner slow_hot``, extracted layout), so
+   bars on Metal2 to Metal4 0.24 um from the vss spine, a widened N ring, and the pad's head plates
+   under the trunk. Each slice's drain node went from 66 to 127 fF and the pad net from 76 to 164 fF.
+   The redraw takes the P drains to R_s on Metal3 bars alone, which run down to the upper head's
+   plate, so the trunk serves the N block only and tapers. Each N row rises on its own stack 0.48 um
+   from the spine, the rows of the base leg lie next to R_s in both blocks with larger arrays in the N
+   ones, the pad's head plates stay off the trunk, and the P source strap and the widened N ring are
+   gone. The drain node is now 77 to 78 fF, the pad net 146 fF and the core 2279 fF in all (``make
+   core-netlist``, merged extraction). The pad capacitance is 402, 507, 472 and 329 fF at typical,
+   slow_hot, slow_cold and fast_cold (sign-off run of ``signoff/core.toml``, extracted layout), so
+   slow_hot still misses 500. The layout before the arrays gives 456 fF there with the same bench
+   (``signoff sim signoff/core.toml core_cap --corner slow_hot``, extracted layout), so
    420 fF at slow_hot needs less drain wiring than even that layout had.
-   The series wiring at code 0 fell from 7.57 to 7.45 ohm at typical and from 18.10 to 17.81 ohm at
-   slow_hot, the current stays within 0.94 of its 125 C limit, and the replica differs by -0.12 to
-   +0.56 ohm (same run). Moving the base leg's N rows to the top lengthened the gate tracks of legs 0
-   and 1 in the pull-down: gn0 and gn1 carry 2.8 and 4.3 fF more than before the arrays.
+   The series wiring at code 0 went from 7.57 to 7.51 ohm at typical, 7.55 to 7.42 at fast_cold, 13.23
+   to 13.17 at slow_cold and 18.10 to 17.95 ohm at slow_hot, the current stays within 0.94 of its
+   125 C limit, and the replica differs by -0.12 to +0.56 ohm (same run). Moving the base leg's N rows
+   to the top lengthened the gate tracks of legs 0 and 1 in the pull-down: gn0 and gn1 carry 2.8 and
+   4.3 fF more than before the arrays.
