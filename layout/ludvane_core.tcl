@@ -96,33 +96,38 @@ dict set row(n) stack 11
 # fast_cold), one row up to about 0.65 mA (the base leg's 11 P fingers near code 0). At 125 C a cut of
 # Via1 to Via4 takes 0.2 mA, Metal1 narrower than 0.36 um 0.18 mA, Metal2 to Metal5 narrower than
 # 0.3 um 0.3 mA and wider 1 mA/um.
-# P drains rise on each free track through 2 Via2 cuts and Metal3 and Metal4 bars, and P sources
-# leave on a Metal2 strap that the drain bars would cross on Metal2. The N drains reach one bar, at
-# the row end, on a line that widens to 0.685 um (0.37 mA) over its last 1.3 um, where it carries the
-# whole row and runs less than 1 um beside a middle-node line. The N ring's Metal1 is 0.405 um wide.
+# P drains take 2 Via2 cuts on each free track to Metal3 bars, which run down to the upper head of
+# R_s. P sources keep to their ring: a Metal2 strap beside the drain line added 13 fF to the drain
+# node, and at the trim a P row's half stays under the ring's 0.18 mA. Each N row's drain line
+# widens to 0.685 um over its last 1.1 um, where it carries the whole row and runs less than 1 um
+# beside a middle-node line, and rises there through Via2 to Via4 under the trunk. The rows of the
+# base leg, which carry all of the current at code 0, take larger arrays.
 dict set row(p) line_m2 {-0.245 -0.045}
 dict set row(p) bars {2 4 6 8}
-dict set row(p) bar_metal {-0.245 0.59}
-dict set row(p) bar_via {-0.195 0.54}
-dict set row(p) rail_m2 {-0.75 -0.455}
+dict set row(p) drain_stack {}
+dict set row(p) drain_bar {m3 -0.19 0.19 -0.245 0.59}
+dict set row(p) base_stack {}
 dict set row(n) line_m2 {-0.665 -0.465}
 dict set row(n) fat_m2 {-1.085 -1.15}
 dict set row(n) bars {11}
-dict set row(n) bar_metal {-1.15 -0.03}
-dict set row(n) bar_via {-1.1 -0.07}
-dict set row(n) rail_m1 {-1.295 -0.89}
+dict set row(n) drain_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515
+    m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2 via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
+dict set row(n) drain_bar {}
+dict set row(n) base_stack {m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
+    via2 -1.035 0.115 -1.55 -0.515 via3 -1.035 0.115 -1.55 -0.515 via4 -1.035 0.115 -1.55 -0.25}
 
 # Rows, bottom to top
 # A piece is a leg's gate (its binary weight) and its fingers. N fingers come in units of two in series
 # around the leg's middle node. The half unit sits at a row end so that the replica's copy of it can
-# be a shorted dummy without moving any other strip.
+# be a shorted dummy without moving any other strip. The base leg's rows lie next to R_s, where
+# their current has the shortest way to it.
 set plan(p) {
-    {{6 11}} {{6 11}} {{5 11}} {{0 11}} {{1 1} {6 10}} {{half 2} {0 9}} {{2 2} {4 8} {0 1}}
+    {{0 11}} {{half 2} {0 9}} {{6 11}} {{6 11}} {{1 1} {6 10}} {{5 11}} {{2 2} {4 8} {0 1}}
     {{dummy 2} {5 5} {3 4}}
 }
 set plan(n) {
-    {{dummy 8} {2 4}} {{3 8} {4 4}} {{4 12}} {{1 2} {0 6} {half 4}} {{0 12}} {{0 12}} {{0 12}}
-    {{5 12}} {{5 12}} {{6 4} {5 8}} {{6 12}} {{6 12}} {{6 12}} {{6 12}} {{6 12}}
+    {{dummy 8} {2 4}} {{3 8} {4 4}} {{4 12}} {{5 12}} {{5 12}} {{6 4} {5 8}} {{6 12}} {{6 12}} {{6 12}}
+    {{6 12}} {{6 12}} {{1 2} {0 6} {half 4}} {{0 12}} {{0 12}} {{0 12}}
 }
 
 # Track of each gate and middle node
@@ -196,18 +201,6 @@ proc draw_row {kind y pieces} {
         }
     }
 
-    # Rail strap on the P sources, or the N ring widened
-    if {$kind eq "p"} {
-        lassign $rail_m2 low high
-        rect m2 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
-        # one cut a source strip: two fingers, 0.12 mA at most
-        foreach net $strips x $xs {
-            if {$net eq $rail} {via via1 $x [expr {$y + ($low + $high) / 2}]}
-        }
-    } else {
-        lassign $rail_m1 low high
-        rect m1 [expr {-$::ring_x}] [expr {$y + $low}] $::ring_x [expr {$y + $high}]
-    }
 
     # Drain line, and its pads up to the drain bars
     if {[llength $drains]} {
@@ -232,6 +225,7 @@ proc draw_row {kind y pieces} {
                 rect via2 [expr {$x - 0.105}] [expr {$middle - 0.305}] [expr {$x + 0.105}] [expr {$middle + 0.305}]
             }
             lappend ::bar_rows($kind,$t) $y
+            if {[lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0} {lappend ::base_rows($kind,$t) $y}
         }
     }
 
@@ -311,35 +305,32 @@ proc draw_block {kind bottom what track_low track_high} {
     set gate0 [dict get $row($kind) gate0]
     set step [dict get $row($kind) pitch]
 
-    # Drain bars, from the lowest drain line to the highest, with the cuts of each row beside it
-    # A P row's pads take 2 cuts a level on each bar they reach (up to 0.33 mA a bar). An N row takes 3
-    # on its one bar (0.12 mA a cut at 0.37 mA). The cuts stop short of the next row's, so that each
-    # row's current rises where it joins the bar.
-    lassign [dict get $row($kind) bar_metal] metal_low metal_high
-    lassign [dict get $row($kind) bar_via] via_low via_high
+    # Drain stacks, one a row on each bar track it reaches
+    # A P row's pads take 2 Via2 cuts on each track (up to 0.33 mA a track) to Metal3 bars through
+    # the block. An N row's wide Metal2 end takes its Via2 cuts left of the track, and its Metal3 and
+    # Metal4 column stands 0.48 um from the rail spine, under the trunk. Bars the block high on other
+    # levels, or beside the spines, put the drain node next to the gate tracks and the rails.
     foreach t [dict get $row($kind) bars] {
         if {![info exists ::bar_rows($kind,$t)]} continue
         set ys $::bar_rows($kind,$t)
         unset ::bar_rows($kind,$t)
-        set low [expr {[tcl::mathfunc::min {*}$ys] + $metal_low}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + $metal_high}]
         set x [expr {$gate0 + $t * $step}]
-        if {$kind eq "p"} {
-            foreach layer {m3 m4} {rect $layer [expr {$x - 0.19}] $low [expr {$x + 0.19}] $high}
-            set vias [list via3 [expr {$x - 0.105}] [expr {$x + 0.105}] via4 [expr {$x - 0.105}] [expr {$x + 0.105}]]
-        } else {
-            # Metal2 starts 0.21 um past the longest middle-node line. Metal3 and Metal4, wider than
-            # 0.39 um, keep 0.24 um from the spines and the last gate track.
-            rect m2 [expr {$x + 0.07}] $low [expr {$x + 0.405}] $high
-            rect m3 [expr {$x - 0.18}] $low [expr {$x + 0.405}] $high
-            rect m4 [expr {$x - 0.2}] $low [expr {$x + 0.405}] $high
-            set vias [list via2 [expr {$x + 0.15}] [expr {$x + 0.36}] via3 [expr {$x - 0.105}] [expr {$x + 0.105}] \
-                via4 [expr {$x - 0.035}] [expr {$x + 0.175}]]
+        foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_bar] {
+            rect $layer [expr {$x + $x1}] [expr {[tcl::mathfunc::min {*}$ys] + $y1}] \
+                [expr {$x + $x2}] [expr {[tcl::mathfunc::max {*}$ys] + $y2}]
         }
-        foreach y $ys {
-            foreach {layer x1 x2} $vias {rect $layer $x1 [expr {$y + $via_low}] $x2 [expr {$y + $via_high}]}
+        foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_stack] {
+            foreach y $ys {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
         }
+        if {[info exists ::base_rows($kind,$t)]} {
+            foreach {layer x1 x2 y1 y2} [dict get $row($kind) base_stack] {
+                foreach y $::base_rows($kind,$t) {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
+            }
+            unset ::base_rows($kind,$t)
+        }
+        if {$kind eq "p"} {lappend ::p_bars $x [expr {[tcl::mathfunc::min {*}$ys] + [lindex [dict get $row(p) drain_bar] 3]}]}
     }
+
     dict for {net heights} $rows_of {
         if {![info exists track($kind,$net)]} continue
         set x [expr {$gate0 + $track($kind,$net) * $step}]
@@ -369,18 +360,24 @@ proc draw_resistor {y role} {
     }
 
     # Head plates over half the body and the column's width
-    # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). Metal2 to Metal4 take 136
-    # Via2 and Via3 cuts (8 x 17), and Via4 128 at the trunk's head and 80 at the pad's, whose Metal5
-    # leaves the trunk its way past. 1.375 mA is then 0.02 mA a cut, and a head's cuts 0.8 ohm at
-    # 20 ohm a cut.
+    # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). The trunk's head takes 136
+    # Via2 cuts (8 x 17), about 100 Via3 and 100 Via4, the pad's head about 95 Via2 and Via3 and 80
+    # Via4. 1.375 mA is then under 0.02 mA a cut. The pad's Metal3 to Metal5 stop short of the trunk
+    # that passes them on Metal5, and the trunk's Metal4 and Metal5, which carry the N current alone,
+    # start 1 um from the body's centre: both keep the drain node off the pad.
     foreach side {1 -1} {
-        set right [expr {$side > 0 ? 3.38 : 1.25}]
+        set right [expr {$side > 0 ? 3.5 : 1.5}]
+        set top_right [expr {$side > 0 ? 3.38 : 1.25}]
+        set start [expr {$side > 0 ? 1.0 : 0.3}]
         band m1 -1.98 1.98 $y $side 0.3 3.2
         band via1 -1.88 1.88 $y $side 0.35 2.93
-        foreach layer {m2 m3 m4} {band $layer -3.5 3.5 $y $side 0.3 3.75}
-        foreach layer {via2 via3} {band $layer -3.4 3.4 $y $side 0.35 3.7}
-        band m5 -3.38 $right $y $side 0.3 3.75
-        band via4 -3.28 [expr {$right - 0.1}] $y $side 0.35 3.7
+        band m2 -3.5 3.5 $y $side 0.3 3.75
+        band m3 -3.5 $right $y $side 0.3 3.75
+        band via2 -3.4 [expr {$right - 0.1}] $y $side 0.35 3.7
+        band m4 -3.5 $right $y $side $start 3.75
+        band via3 -3.4 [expr {$right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
+        band m5 -3.38 $top_right $y $side $start 3.75
+        band via4 -3.28 [expr {$top_right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
     }
 
     # TopVia1 and TopVia2 under the pad's head
@@ -403,24 +400,29 @@ proc draw_column {name up role down} {
     load $name
     draw_block n [dict get $row(n) ring] $down $edge_low ""
     draw_resistor $r_y $role
+    set ::p_bars {}
     draw_block p $p_y $up "" $edge_high
     rect m1 -2.0 $n_top 2.0 [expr {$r_y - 3.91}]
-    set low [expr {$r_y + 3.28 - 0.3}]
-    set high [expr {$r_y + 3.28 + 0.3}]
-    if {$down ne "dummy"} {set low [expr {[dict get $row(n) ring] + [lindex [dict get $row(n) bar_metal] 0]}]}
-    if {$up ne "dummy"} {set high [expr {$p_y + ($rows(p) - 1) * $pitch(p) + [dict get $row(p) ysd] + [dict get $row(p) drv_via] + 0.3}]}
     if {$role eq "dummy"} return
 
-    # Trunk, widened over the P block's drain bars
-    # 1.88 um of Metal5 at its narrowest, past the pad's head: 1.375 mA against 1.88 mA. Over the N
-    # block it stays narrow: widened to the column it took 0.3 ohm off the pull-down and added 18 fF
-    # to the drain node.
-    rect m5 1.5 $low 3.38 $high
-    if {$up ne "dummy"} {
-        set left [expr {[dict get $row(p) gate0] + [tcl::mathfunc::min {*}[dict get $row(p) bars]] * [dict get $row(p) pitch] - 0.24}]
-        set top [expr {$p_y + ($rows(p) - 1) * $pitch(p) + [dict get $row(p) yg] + [dict get $row(p) gate_via] + [lindex [dict get $row(p) gate_pad] 1]}]
-        rect m5 $left [expr {$p_y + [lindex [dict get $row(p) line_m2] 0]}] 3.38 $top
+    # P drain bars down to the upper head's Metal3 plate
+    # The P current reaches R_s on Metal3 alone, 4 bars of 0.38 um (0.28 mA each at 1.1 mA), and
+    # the trunk serves the N block only.
+    foreach {x bottom} $::p_bars {rect m3 [expr {$x - 0.19}] [expr {$r_y + 3.4}] [expr {$x + 0.19}] $bottom}
+
+    # Trunk from the N block's stacks to the upper head
+    # 1.6 um of Metal5 from the sixth N row up, past the pad's head: 1.375 mA against 1.6 mA. The
+    # five rows below carry less than a third of the current and take 0.8 um. It keeps 0.32 um from
+    # the rail spine.
+    set top [expr {$r_y + 3.28 + 0.3}]
+    set low [expr {$r_y + 3.28 - 0.3}]
+    if {$down ne "dummy"} {
+        set low [expr {[dict get $row(n) ring] + [tcl::mathfunc::min {*}[lmap {layer x1 x2 y1 y2} [dict get $row(n) drain_stack] {set y1}]]}]
+        set middle [expr {$low + 5 * $pitch(n)}]
+        rect m5 2.5 $low 3.3 $middle
+        set low $middle
     }
+    rect m5 1.7 $low 3.3 $top
 }
 
 puts "ludvane_core: drawing the columns"
