@@ -1,5 +1,5 @@
 Ludvane comparator offset search
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 noopiter
 
 .include bench/lib/ludvane_comparator_fixture.spice
 
@@ -35,8 +35,12 @@ save v(cal_clk) v(cmp_out) v(vref) v(vdd)
 * The reference and the search steps take a 100 ps print step, so the step control alone sets the
 * time points; at typical the search decides as with 10 ps, in 28 s in place of 70 s. The current
 * readings keep 10 ps.
+* A 500 ps step limit, from 100 ps, leaves the edges to the step control and lets it stride through
+* the settled stretches, which saves a third of the time points. With noopiter each operating point
+* goes straight to gmin stepping, which it reached anyway after 100 failed Newton iterations from
+* zero. At typical, plain and in 20 mismatch samples, every decision and reading stands.
 echo "reading the reference"
-tran 100p 4.9n
+tran 100p 4.9n 0 500p
 let last = length(time) - 1
 let vdd_half = v(vdd)[0]/2
 let vref_dc = v(vref)[last]
@@ -55,7 +59,7 @@ while step le 11
   set diff = "$&diff"
   set step = "$&step"
   alter vzq dc = vin
-  tran 100p 20n
+  tran 100p 20n 0 500p
   let decision = v(cmp_out)[length(time) - 1]
   if decision gt $vdd_half
     set hi = "$diff"
