@@ -38,7 +38,8 @@ save v(cal_clk) v(cmp_out) v(vref) v(vdd)
 * A 500 ps step limit, from 100 ps, leaves the edges to the step control and lets it stride through
 * the settled stretches, which saves a third of the time points. With noopiter each operating point
 * goes straight to gmin stepping, which it reached anyway after 100 failed Newton iterations from
-* zero. At typical, plain and in 20 mismatch samples, every decision and reading stands.
+* zero. Every offset and reference reading stayed the same at the four corners, plain, and in 20
+* typical and 5 slow_cold mismatch samples.
 echo "reading the reference"
 tran 100p 4.9n 0 500p
 let last = length(time) - 1
