@@ -33,8 +33,7 @@ save v(cal_clk) v(cmp_out) v(vref) v(vdd)
 
 * read the reference before the first strobe
 * The reference and the search steps take a 100 ps print step, so the step control alone sets the
-* time points; at typical the search decides as with 10 ps, in 28 s in place of 70 s. The current
-* readings keep 10 ps.
+* time points; at typical the search decides as with 10 ps, in 28 s in place of 70 s.
 * A 500 ps step limit, from 100 ps, leaves the edges to the step control and lets it stride through
 * the settled stretches, which saves a third of the time points. With noopiter each operating point
 * goes straight to gmin stepping, which it reached anyway after 100 failed Newton iterations from

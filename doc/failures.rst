@@ -217,11 +217,10 @@ CI's CPU time over its budget
    that changed only records and documents, took 189.3: the whole bench's four runs took 1210 to 1511 CPU
    seconds for 12,374 to 15,799 accepted timepoints, within four of the counts that had taken 973 to
    1285 s, and the comparator bench's run folders 1402 s against 1096. The host's speed moves the total by about a quarter, so the
-   budget needs more margin than 30 minutes. Not yet done: the comparator deck runs its supply-current,
+   budget needs more margin than 30 minutes. The comparator deck then ran its supply-current,
    decision-time and idle-current transients in each of its 20 mismatch samples, where only the offset
-   search is judged. By their output steps (10 ps over 20 ns, 5 ps over 30 ns, 10 ps over 60 ns) they
-   take at least 14,000 timepoints against some 3,300 for the eleven search steps, so most of that
-   bench's time; the deck was not profiled.
+   search is judged. Those transients now run once a corner in the comparator_timing bench, and the
+   offset search alone runs in every sample.
 
 Single via cuts in the drawn core's current paths
    The drawn core reached the Metal5 trunk from the upper head of R_s through one cut each of Via2, Via3
