@@ -246,8 +246,9 @@ Single via cuts in the drawn core's current paths
 Pair power stepping with the code
    The taper branch of the 8 and 32-unit legs ran whenever either half set bit 3 or bit 5, so the
    pre-drivers' power jumped where the trim crosses bit 3. The power bench at typical on the old
-   pre-driver (schematic) gave 1.012 mW a pair at codes 19 and 15 and 1.395 mW at 20 and 16, and the
-   twelve pairs spread 4.78 mW over the codes within 4 of the trim. Each 8 and 16-unit leg now has a
+   pre-driver (schematic) gave 1.395 mW a pair at codes 19 and 15, where bit 3 of the pull-down code
+   starts the branch, and 1.012 mW at 20 and 16, and the twelve pairs spread 4.78 mW over the codes
+   within 4 of the trim. Each 8 and 16-unit leg now has a
    chain of its own from y3, a NAND2 (pull-up) or NOR2 (pull-down) with the code bit at its front and
    then two inverters, so a leg that its code disables keeps its chain still. The base legs are plain
    inverters, the 1, 2 and 4-unit legs stay on the main path's last stage, and only the 32-unit legs
@@ -269,8 +270,10 @@ Pair power stepping with the code
    mW a code, and a twelve-pair spread of 1.76 mW (schematic).
 
    The whole bench at typical (``signoff sim`` with no mismatch samples, schematic pre-drivers,
-   extracted core) draws 27.51 mW after the resizing and 26.77 mW on the chains before it, so the
-   26 mW row was already missed with the chains and the resizing costs 0.74 mW more. The same runs
+   extracted core) draws 27.51 mW after the resizing and 26.77 mW on the chains before it. Both runs
+   held the core with the first via arrays, whose drain nodes carry 127 fF, and the old pre-driver
+   draws 27.31 mW on that core with the same command, so the chains saved 0.54 mW and the resizing cost
+   0.74 mW. The same runs
    give 48.9 mV of common-mode ripple (53.1 mV before), pads rising in 53.4 ps (53.7 ps) and falling
    in 60.3 ps (61.9 ps) against the 60 ps row, and an eye of 491 mV and 0.779 UI (489 mV and 0.782 UI).
 
