@@ -110,10 +110,10 @@ dict set row(p) base_stack {}
 dict set row(n) line_m2 {-0.665 -0.465}
 dict set row(n) fat_m2 {-1.085 -1.15}
 dict set row(n) bars {11}
-dict set row(n) drain_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515
+dict set row(n) drain_stack {m3 -0.545 0.165 -0.715 -0.415 via2 -0.495 0.115 -0.665 -0.465
     m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2 via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
 dict set row(n) drain_bar {}
-dict set row(n) base_stack {m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
+dict set row(n) base_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515 m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
     via2 -1.035 0.115 -1.55 -0.515 via3 -1.035 0.115 -1.55 -0.515 via4 -1.035 0.115 -1.55 -0.25}
 
 # Rows, bottom to top
@@ -209,7 +209,7 @@ proc draw_row {kind y pieces} {
         set right [expr {max([lindex $drains end] + 0.145, $stack_x + 0.18)}]
         lassign $line_m2 low high
         rect m2 $left [expr {$y + $low}] $right [expr {$y + $high}]
-        if {[info exists fat_m2]} {
+        if {[info exists fat_m2] && [lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0} {
             rect m2 [expr {$stack_x + [lindex $fat_m2 0]}] [expr {$y + [lindex $fat_m2 1]}] $right [expr {$y + $high}]
         }
         foreach x $drains {via via1 $x $line_y}
@@ -220,7 +220,8 @@ proc draw_row {kind y pieces} {
             if {$kind eq "p"} {
                 set top [expr {$y + $yg + $gate_via + [lindex $gate_pad 1]}]
                 set middle [expr {($y + $low + $top) / 2}]
-                rect m2 [expr {$x - 0.19}] [expr {$y + $low}] [expr {$x + 0.19}] $top
+                set half [expr {[lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0 ? 0.19 : $::narrow}]
+                rect m2 [expr {$x - $half}] [expr {$y + $low}] [expr {$x + $half}] $top
                 # 2 cuts: 0.33 mA at most, the strips from here halfway to the next pads
                 rect via2 [expr {$x - 0.105}] [expr {$middle - 0.305}] [expr {$x + 0.105}] [expr {$middle + 0.305}]
             }
@@ -316,8 +317,11 @@ proc draw_block {kind bottom what track_low track_high} {
         unset ::bar_rows($kind,$t)
         set x [expr {$gate0 + $t * $step}]
         foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_bar] {
-            rect $layer [expr {$x + $x1}] [expr {[tcl::mathfunc::min {*}$ys] + $y1}] \
-                [expr {$x + $x2}] [expr {[tcl::mathfunc::max {*}$ys] + $y2}]
+            set low [expr {[tcl::mathfunc::min {*}$ys] + $y1}]
+            set high [expr {[tcl::mathfunc::max {*}$ys] + $y2}]
+            set wide [expr {min($high, [tcl::mathfunc::min {*}$ys] + $::wide_rows * $::pitch($kind) + $y1)}]
+            rect $layer [expr {$x + $x1}] $low [expr {$x + $x2}] $wide
+            rect $layer [expr {$x - $::narrow}] $low [expr {$x + $::narrow}] $high
         }
         foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_stack] {
             foreach y $ys {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
@@ -348,6 +352,12 @@ proc draw_block {kind bottom what track_low track_high} {
 # Draw R_s with its heads wired for its role
 # The body's lower head goes up to the pad bus, or to Metal5 and TopMetal1 for zq and mid in the
 # replica. A dummy's heads go to its own substrate ring.
+set pad_left -3.5
+set dh_left -3.5
+set dh_m23 3.5
+set pad_gap 1.0
+set wide_rows 2
+set narrow 0.12
 proc draw_resistor {y role} {
     global resistor
     place $resistor 0 $y
@@ -369,15 +379,17 @@ proc draw_resistor {y role} {
         set right [expr {$side > 0 ? 3.5 : 1.5}]
         set top_right [expr {$side > 0 ? 3.38 : 1.25}]
         set start [expr {$side > 0 ? 1.0 : 0.3}]
+        set left [expr {$side > 0 ? $::dh_left : $::pad_left}]
+        set m23 [expr {$side > 0 ? $::dh_m23 : 1.5}]
         band m1 -1.98 1.98 $y $side 0.3 3.2
         band via1 -1.88 1.88 $y $side 0.35 2.93
-        band m2 -3.5 3.5 $y $side 0.3 3.75
-        band m3 -3.5 $right $y $side 0.3 3.75
-        band via2 -3.4 [expr {$right - 0.1}] $y $side 0.35 3.7
-        band m4 -3.5 $right $y $side $start 3.75
-        band via3 -3.4 [expr {$right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
-        band m5 -3.38 $top_right $y $side $start 3.75
-        band via4 -3.28 [expr {$top_right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
+        band m2 $left [expr {$side > 0 ? $m23 : 1.98}] $y $side 0.3 3.75
+        band m3 $left $m23 $y $side 0.3 3.75
+        band via2 [expr {$left + 0.1}] [expr {min($m23, 1.98) - 0.1}] $y $side 0.35 3.7
+        band m4 $left $right $y $side $start 3.75
+        band via3 [expr {$left + 0.1}] [expr {min($m23, $right) - 0.1}] $y $side [expr {$start + 0.05}] 3.7
+        band m5 [expr {max($left, -3.38)}] $top_right $y $side $start 3.75
+        band via4 [expr {max($left, -3.38) + 0.1}] [expr {$top_right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
     }
 
     # TopVia1 and TopVia2 under the pad's head
@@ -491,8 +503,9 @@ for {set c 0} {$c <= $columns} {incr c} {
 # centre. At the kit's 11 mohm/sq, the 55.0 um from the centre pin to the farthest slice are 3.73
 # squares or 0.041 ohm. What the twelve slices share, the sum over the bus of each segment's
 # resistance times the square of its share of their current, is 0.010 ohm. Vias are not shared.
-foreach {net low} [list vss $edge_low pad [expr {$edge_low + $bus + 5}] vdd [expr {$edge_high - $bus}]] {
-    set high [expr {$low + $bus}]
+set pad_high [expr {$edge_low + 2 * $bus + 5}]
+set pad_low [expr {$r_y - 6.45 - 1.64 + $::pad_gap}]
+foreach {net low high} [list vss $edge_low [expr {$edge_low + $bus}] pad $pad_low $pad_high vdd [expr {$edge_high - $bus}] $edge_high] {
     set bus_y($net) [expr {($low + $high) / 2}]
     rect m7 $left $low $right $high
 }
