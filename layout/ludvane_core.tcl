@@ -98,22 +98,25 @@ dict set row(n) stack 11
 # 0.3 um 0.3 mA and wider 1 mA/um.
 # P drains take 2 Via2 cuts on each free track to Metal3 bars, which run down to the upper head of
 # R_s. P sources keep to their ring: a Metal2 strap beside the drain line added 13 fF to the drain
-# node, and at the trim a P row's half stays under the ring's 0.18 mA. Each N row's drain line
-# widens to 0.685 um over its last 1.1 um, where it carries the whole row and runs less than 1 um
-# beside a middle-node line, and rises there through Via2 to Via4 under the trunk. The rows of the
-# base leg, which carry all of the current at code 0, take larger arrays.
+# node, and at the trim a P row's half stays under the ring's 0.18 mA. Each N row's drain line rises
+# at its end through 2 Via2 cuts and 3 Via3 and Via4 cuts under the trunk. The rows of the base leg,
+# which carry all of the current at code 0, take larger arrays: the P bars and pads keep 0.38 um
+# there and narrow to 0.24 um above, and the N drain line widens to 0.685 um over its last 1.1 um,
+# where it carries the whole row, with 6 Via2 cuts and a wider stack.
 dict set row(p) line_m2 {-0.245 -0.045}
 dict set row(p) bars {2 4 6 8}
 dict set row(p) drain_stack {}
 dict set row(p) drain_bar {m3 -0.19 0.19 -0.245 0.59}
 dict set row(p) base_stack {}
+dict set row(p) narrow 0.12
 dict set row(n) line_m2 {-0.665 -0.465}
 dict set row(n) fat_m2 {-1.085 -1.15}
 dict set row(n) bars {11}
 dict set row(n) drain_stack {m3 -0.545 0.165 -0.715 -0.415 via2 -0.495 0.115 -0.665 -0.465
     m3 -0.18 0.165 -1.4 -0.2 m4 -0.2 0.165 -1.4 -0.2 via3 -0.13 0.115 -1.35 -0.25 via4 -0.13 0.115 -1.35 -0.25}
 dict set row(n) drain_bar {}
-dict set row(n) base_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515 m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
+dict set row(n) base_stack {m3 -0.735 0.165 -1.15 -0.465 via2 -0.685 0.115 -1.1 -0.515
+    m2 -1.085 0.18 -1.6 -1.15 m3 -1.085 0.165 -1.6 -0.465 m4 -1.085 0.165 -1.6 -0.2
     via2 -1.035 0.115 -1.55 -0.515 via3 -1.035 0.115 -1.55 -0.515 via4 -1.035 0.115 -1.55 -0.25}
 
 # Rows, bottom to top
@@ -203,13 +206,14 @@ proc draw_row {kind y pieces} {
 
 
     # Drain line, and its pads up to the drain bars
+    set base [expr {[lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0}]
     if {[llength $drains]} {
         set line_y [expr {$y + $ysd + $drv_via}]
         set left [expr {min([lindex $drains 0] - 0.145, $stack_x - 0.18)}]
         set right [expr {max([lindex $drains end] + 0.145, $stack_x + 0.18)}]
         lassign $line_m2 low high
         rect m2 $left [expr {$y + $low}] $right [expr {$y + $high}]
-        if {[info exists fat_m2] && [lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0} {
+        if {[info exists fat_m2] && $base} {
             rect m2 [expr {$stack_x + [lindex $fat_m2 0]}] [expr {$y + [lindex $fat_m2 1]}] $right [expr {$y + $high}]
         }
         foreach x $drains {via via1 $x $line_y}
@@ -220,13 +224,13 @@ proc draw_row {kind y pieces} {
             if {$kind eq "p"} {
                 set top [expr {$y + $yg + $gate_via + [lindex $gate_pad 1]}]
                 set middle [expr {($y + $low + $top) / 2}]
-                set half [expr {[lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0 ? 0.19 : $::narrow}]
+                set half [expr {$base ? 0.19 : $narrow}]
                 rect m2 [expr {$x - $half}] [expr {$y + $low}] [expr {$x + $half}] $top
                 # 2 cuts: 0.33 mA at most, the strips from here halfway to the next pads
                 rect via2 [expr {$x - 0.105}] [expr {$middle - 0.305}] [expr {$x + 0.105}] [expr {$middle + 0.305}]
             }
             lappend ::bar_rows($kind,$t) $y
-            if {[lsearch -index 0 -regexp $pieces {^(0|half)$}] >= 0} {lappend ::base_rows($kind,$t) $y}
+            if {$base} {lappend ::base_rows($kind,$t) $y}
         }
     }
 
@@ -319,9 +323,10 @@ proc draw_block {kind bottom what track_low track_high} {
         foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_bar] {
             set low [expr {[tcl::mathfunc::min {*}$ys] + $y1}]
             set high [expr {[tcl::mathfunc::max {*}$ys] + $y2}]
-            set wide [expr {min($high, [tcl::mathfunc::min {*}$ys] + $::wide_rows * $::pitch($kind) + $y1)}]
+            set wide [expr {min($high, $low + 2 * $pitch($kind))}]
+            set narrow [dict get $row($kind) narrow]
             rect $layer [expr {$x + $x1}] $low [expr {$x + $x2}] $wide
-            rect $layer [expr {$x - $::narrow}] $low [expr {$x + $::narrow}] $high
+            rect $layer [expr {$x - $narrow}] $low [expr {$x + $narrow}] $high
         }
         foreach {layer x1 x2 y1 y2} [dict get $row($kind) drain_stack] {
             foreach y $ys {rect $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]}
@@ -352,12 +357,6 @@ proc draw_block {kind bottom what track_low track_high} {
 # Draw R_s with its heads wired for its role
 # The body's lower head goes up to the pad bus, or to Metal5 and TopMetal1 for zq and mid in the
 # replica. A dummy's heads go to its own substrate ring.
-set pad_left -3.5
-set dh_left -3.5
-set dh_m23 3.5
-set pad_gap 1.0
-set wide_rows 2
-set narrow 0.12
 proc draw_resistor {y role} {
     global resistor
     place $resistor 0 $y
@@ -372,32 +371,31 @@ proc draw_resistor {y role} {
     # Head plates over half the body and the column's width
     # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). The trunk's head takes 136
     # Via2 cuts (8 x 17), about 100 Via3 and 100 Via4, the pad's head about 95 Via2 and Via3 and 80
-    # Via4. 1.375 mA is then under 0.02 mA a cut. The pad's Metal3 to Metal5 stop short of the trunk
+    # Via4. 1.375 mA is then under 0.02 mA a cut. The pad's Metal2 to Metal5 stop short of the trunk
     # that passes them on Metal5, and the trunk's Metal4 and Metal5, which carry the N current alone,
     # start 1 um from the body's centre: both keep the drain node off the pad.
     foreach side {1 -1} {
         set right [expr {$side > 0 ? 3.5 : 1.5}]
         set top_right [expr {$side > 0 ? 3.38 : 1.25}]
         set start [expr {$side > 0 ? 1.0 : 0.3}]
-        set left [expr {$side > 0 ? $::dh_left : $::pad_left}]
-        set m23 [expr {$side > 0 ? $::dh_m23 : 1.5}]
         band m1 -1.98 1.98 $y $side 0.3 3.2
         band via1 -1.88 1.88 $y $side 0.35 2.93
-        band m2 $left [expr {$side > 0 ? $m23 : 1.98}] $y $side 0.3 3.75
-        band m3 $left $m23 $y $side 0.3 3.75
-        band via2 [expr {$left + 0.1}] [expr {min($m23, 1.98) - 0.1}] $y $side 0.35 3.7
-        band m4 $left $right $y $side $start 3.75
-        band via3 [expr {$left + 0.1}] [expr {min($m23, $right) - 0.1}] $y $side [expr {$start + 0.05}] 3.7
-        band m5 [expr {max($left, -3.38)}] $top_right $y $side $start 3.75
-        band via4 [expr {max($left, -3.38) + 0.1}] [expr {$top_right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
+        band m2 -3.5 [expr {$side > 0 ? 3.5 : 1.98}] $y $side 0.3 3.75
+        band m3 -3.5 $right $y $side 0.3 3.75
+        band via2 -3.4 [expr {$right - 0.1}] $y $side 0.35 3.7
+        band m4 -3.5 $right $y $side $start 3.75
+        band via3 -3.4 [expr {$right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
+        band m5 -3.38 $top_right $y $side $start 3.75
+        band via4 -3.28 [expr {$top_right - 0.1}] $y $side [expr {$start + 0.05}] 3.7
     }
 
     # TopVia1 and TopVia2 under the pad's head
-    # 16 TopVia1 cuts (0.09 mA each against 0.7 mA, 0.25 ohm at 4 ohm a cut) and 9 TopVia2 cuts
-    # (0.24 ohm at 2.2 ohm a cut). TopMetal1 keeps 1.9 um from the next column's plate.
+    # 16 TopVia1 cuts (0.09 mA each against 0.7 mA, 0.25 ohm at 4 ohm a cut) and 6 TopVia2 cuts
+    # (0.37 ohm at 2.2 ohm a cut). TopMetal1 keeps 1.9 um from the next column's plate and ends
+    # 0.75 um below the head's plates, off the N block.
     band via5 -2.6 1.15 $y -1 0.4 3.65
-    band m6 -3.2 2.75 $y -1 0.1 6.45
-    if {$role eq "pad"} {band via6 -3.15 2.67 $y -1 0.58 6.4}
+    band m6 -3.2 2.75 $y -1 0.1 4.5
+    if {$role eq "pad"} {band via6 -3.15 2.67 $y -1 0.58 4.45}
 }
 
 # Paint a rectangle at heights a to b from y, above it for side 1 and below for side -1
@@ -471,12 +469,13 @@ set centre [expr {($columns - 1) * $column / 2.0}]
 set cap_y 14.6
 set cap_x [expr {($slice_of(5) + 1.5) * $column}]
 set bus [expr {($edge_high - $edge_low - 10.0) / 3}]
+set vss_reach [expr {$r_y - 8.09}]
 array set bus_top [list vss [expr {$edge_low + $bus}] vdd $edge_high]
 for {set c 0} {$c <= $columns} {incr c} {
     set x [expr {$c * $column - $ring_x}]
 
-    # Elsewhere the vss stack climbs the N block to 1.64 um below the heads' TopMetal1.
-    set vss_top [expr {abs($x - $cap_x) < 6.6 + 1.64 + 0.95 ? $cap_y - 5.8 - 1.8 : $r_y - 6.45 - 1.64}]
+    # Elsewhere the vss stack climbs the N block to the pad bus.
+    set vss_top [expr {abs($x - $cap_x) < 6.6 + 1.64 + 0.95 ? $cap_y - 5.8 - 1.8 : $vss_reach}]
     set spans [list vss 0 $n_top 0.5 $vss_top $pitch(n) \
         vdd [expr {$p_y - [dict get $row(p) ring]}] $p_top $p_y [expr {$p_top - 0.8}] $pitch(p)]
     foreach {net low high stack_low stack_high step} $spans {
@@ -499,13 +498,16 @@ for {set c 0} {$c <= $columns} {incr c} {
 }
 
 # Buses on TopMetal2
-# Three buses 14.7 um wide and 5 um apart (TM2.bR for wide parallel runs), each with its pin at the
-# centre. At the kit's 11 mohm/sq, the 55.0 um from the centre pin to the farthest slice are 3.73
-# squares or 0.041 ohm. What the twelve slices share, the sum over the bus of each segment's
-# resistance times the square of its share of their current, is 0.010 ohm. Vias are not shared.
+# The vss and vdd buses are 14.7 um wide, each with its pin at the centre. The pad bus keeps their
+# 5 um spacing (TM2.bR for wide parallel runs) to the vdd bus but starts 1 um above the vss stacks'
+# TopMetal1: over them it added about 6 fF to the pad. At the kit's 11 mohm/sq, the 55.0 um from its
+# centre pin to the farthest slice are 8.44 squares or 0.093 ohm. What the twelve slices share, the
+# sum over the bus of each segment's resistance times the square of its share of their current, is
+# 0.024 ohm. Vias are not shared.
 set pad_high [expr {$edge_low + 2 * $bus + 5}]
-set pad_low [expr {$r_y - 6.45 - 1.64 + $::pad_gap}]
-foreach {net low high} [list vss $edge_low [expr {$edge_low + $bus}] pad $pad_low $pad_high vdd [expr {$edge_high - $bus}] $edge_high] {
+set pad_low [expr {$vss_reach + 1.0}]
+foreach {net low high} [list vss $edge_low [expr {$edge_low + $bus}] pad $pad_low $pad_high \
+    vdd [expr {$edge_high - $bus}] $edge_high] {
     set bus_y($net) [expr {($low + $high) / 2}]
     rect m7 $left $low $right $high
 }
@@ -516,8 +518,9 @@ for {set s 0} {$s < 6} {incr s} {
     set to [expr {$s == 0 ? 0.0 : $centre - $slice_of([expr {6 - $s}]) * $column}]
     set shared [expr {$shared + 2 * ($from - $to) * pow((6 - $s) / 12.0, 2)}]
 }
-puts [format "ludvane_core: buses %.1f um wide, %.2f squares to the farthest slice: %.3f ohm, shared %.4f ohm" \
-    $bus [expr {$far / $bus}] [expr {0.011 * $far / $bus}] [expr {0.011 * $shared / $bus}]]
+set width [expr {$pad_high - $pad_low}]
+puts [format "ludvane_core: pad bus %.1f um wide, %.2f squares to the farthest slice: %.3f ohm, shared %.4f ohm" \
+    $width [expr {$far / $width}] [expr {0.011 * $far / $width}] [expr {0.011 * $shared / $width}]]
 
 # Replica load on mid
 # Over the replica's dummy pull-downs, where its Metal5 plate meets the vss spine between them.
