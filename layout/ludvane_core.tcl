@@ -371,9 +371,10 @@ proc draw_resistor {y role} {
     # Head plates over half the body and the column's width
     # Each head's cell holds 9 Via1 cuts; the Metal1 plate adds 54 (6 x 9). The trunk's head takes 136
     # Via2 cuts (8 x 17), about 100 Via3 and 100 Via4, the pad's head about 95 Via2 and Via3 and 80
-    # Via4. 1.375 mA is then under 0.02 mA a cut. The pad's Metal2 to Metal5 stop short of the trunk
+    # Via4. 1.375 mA is then under 0.02 mA a cut. The pad's Metal3 to Metal5 stop short of the trunk
     # that passes them on Metal5, and the trunk's Metal4 and Metal5, which carry the N current alone,
-    # start 1 um from the body's centre: both keep the drain node off the pad.
+    # start 1 um from the body's centre: both keep the drain node off the pad. The pad's Metal2 ends
+    # with its Metal1 plate.
     foreach side {1 -1} {
         set right [expr {$side > 0 ? 3.5 : 1.5}]
         set top_right [expr {$side > 0 ? 3.38 : 1.25}]
