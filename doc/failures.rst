@@ -297,3 +297,21 @@ Pad capacitance of the drawn core after the via arrays
    125 C limit, and the replica differs by -0.12 to +0.56 ohm (same run). Moving the base leg's N rows
    to the top lengthened the gate tracks of legs 0 and 1 in the pull-down: gn0 and gn1 carry 2.8 and
    4.3 fF more than before the arrays.
+
+   A third attempt went after the pad's own capacitance to vss, which the bench sees in full, and the
+   drain wiring where no current of code 0 runs. The pad bus on TopMetal2 ran over the vss stacks'
+   TopMetal1 in the N block. It now starts 1 um above them and is 6.5 um wide instead of 14.7, which
+   puts 0.093 ohm between its pin and the farthest slice. The TopMetal1 under the pad's head ends 0.75
+   um below the head's plates instead of reaching over the N block, and the head's Metal2 ends with its
+   Metal1 plate instead of crossing the column under the trunk. Outside the base leg's rows the P drain
+   pads and bars narrow from 0.38 to 0.24 um, and each N row rises through 2 Via2 cuts at its drain
+   line without the wide Metal2 end. The drain node went from 77.5 to 74.8 fF, the pad net from 146 to
+   117 fF and the core from 2279 to 2215 fF (``make core-netlist``, merged extraction). The pad
+   capacitance went from 402, 507, 472 and 329 fF to 373, 478, 442 and 301 fF at typical, slow_hot,
+   slow_cold and fast_cold (sign-off run of ``signoff/core.toml``, extracted layout), so every corner
+   now meets 500. The series wiring at code 0 pulling up rose to 7.55, 18.06, 13.25 and 7.47 ohm and at
+   the trim to 5.55, 12.77, 9.29 and 6.76 ohm, slow_hot still trims at code 61, the current stays
+   within 0.94 of its limit and the replica differs by -0.53 to -0.19 ohm (same run). The drain node
+   misses 70 fF: 23 fF of it couples to the N legs' middle nodes, whose Metal2 lines run 0.21 um from
+   each row's drain line, and 26 fF goes to vss, mostly in the N rows, which this attempt did not
+   redraw. gn0 and gn1 keep their long tracks at 14.4 and 7.3 fF.
