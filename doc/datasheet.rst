@@ -333,10 +333,10 @@ Pads and package
      - 112 to 155 fF (limit 500 fF)
      - ``signoff run signoff/core.toml``, core_cap bench, extracted core
    * - Pad bus resistance shared by the twelve slices
-     - 0.010 ohm
-     - drawn value from its squares (TopMetal2, 14.7 um wide), ``make core-layout``
+     - 0.023 ohm
+     - drawn value from its squares (TopMetal2, 6.5 um wide), ``make core-layout``
    * - Pad bus resistance from the pin to the farthest slice
-     - 0.041 ohm
+     - 0.093 ohm
      - the same
    * - Core area, one pad
      - 135.5 x 58.6 um, 7935 um2

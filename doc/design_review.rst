@@ -90,9 +90,10 @@ First review
    * - D9
      - Shared wiring resistance invisible to C-only extraction.
      - minor
-     - The pad bus and both rails are TopMetal2, 14.7 um wide, with the pin at the centre of the row.
-     - The datasheet states the drawn value from its squares: 0.010 ohm shared by the twelve slices and
-       0.041 ohm from the pin to the farthest slice.
+     - The pad bus and both rails are TopMetal2, with the pin at the centre of the row. The rails are
+       14.7 um wide and the pad bus 6.5 um.
+     - The datasheet states the drawn value from its squares: 0.023 ohm shared by the twelve slices and
+       0.093 ohm from the pin to the farthest slice.
    * - D10
      - Quantization understated.
      - minor
