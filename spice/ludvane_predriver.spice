@@ -127,10 +127,10 @@ XNAM6 nas6 cp5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; code bit, wide to 
 * twice the wiring of the PMOS ones, so these gates are larger than the pull-up's. The code PMOS at the
 * supply is about 4 times the data PMOS. The base leg is a plain inverter, as on the pull-up.
 XNOP0 gn0 d vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=8  ; 23 units, gn0 rises in 35 ps, a light load on d
-XNON0 gn0 d vss vss sg13_lv_nmos w=3.05u l=0.13u ng=4
-XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; 1 unit, gn1 rises in 35 ps
-XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; code bit, wide to cut the stack's resistance
-XNON1 gn1 d vss vss sg13_lv_nmos w=0.65u l=0.13u  ; gn1 falls in 36 ps
+XNON0 gn0 d vss vss sg13_lv_nmos w=3.30u l=0.13u ng=4
+XNOP1 gn1 d nos1 vdd sg13_lv_pmos w=2.60u l=0.13u ng=6  ; 1 unit and 7.3 fF of gate track
+XNOQ1 nos1 cnb0 vdd vdd sg13_lv_pmos w=10.60u l=0.13u ng=14  ; code bit, wide to cut the stack's resistance
+XNON1 gn1 d vss vss sg13_lv_nmos w=1.40u l=0.13u ng=2
 XNOM1 gn1 cnb0 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; holds a disabled leg off
 XNOP2 gn2 d nos2 vdd sg13_lv_pmos w=1.20u l=0.13u ng=3  ; 2 units, gn2 rises in 31 ps
 XNOQ2 nos2 cnb1 vdd vdd sg13_lv_pmos w=4.70u l=0.13u ng=7  ; code bit, wide to cut the stack's resistance

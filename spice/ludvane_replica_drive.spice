@@ -46,10 +46,10 @@ XNAM6 nas6 trial_p5 vss vss sg13_lv_nmos w=19.55u l=0.13u ng=21  ; as the pre-dr
 
 * replica pull-down gates
 XNOP0 rn0 cal_en_nb vdd vdd sg13_lv_pmos w=5.20u l=0.13u ng=8  ; as the pre-driver's XNOP0
-XNON0 rn0 cal_en_nb vss vss sg13_lv_nmos w=3.05u l=0.13u ng=4  ; as the pre-driver's XNON0
-XNOP1 rn1 cal_en_nb nos1 vdd sg13_lv_pmos w=1.45u l=0.13u ng=4  ; as the pre-driver's XNOP1
-XNOQ1 nos1 trial_nb0 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=8  ; as the pre-driver's XNOQ1
-XNON1 rn1 cal_en_nb vss vss sg13_lv_nmos w=0.65u l=0.13u  ; as the pre-driver's XNON1
+XNON0 rn0 cal_en_nb vss vss sg13_lv_nmos w=3.30u l=0.13u ng=4  ; as the pre-driver's XNON0
+XNOP1 rn1 cal_en_nb nos1 vdd sg13_lv_pmos w=2.60u l=0.13u ng=6  ; as the pre-driver's XNOP1
+XNOQ1 nos1 trial_nb0 vdd vdd sg13_lv_pmos w=10.60u l=0.13u ng=14  ; as the pre-driver's XNOQ1
+XNON1 rn1 cal_en_nb vss vss sg13_lv_nmos w=1.40u l=0.13u ng=2  ; as the pre-driver's XNON1
 XNOM1 rn1 trial_nb0 vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as the pre-driver's XNOM1
 XNOP2 rn2 cal_en_nb nos2 vdd sg13_lv_pmos w=1.20u l=0.13u ng=3  ; as the pre-driver's XNOP2
 XNOQ2 nos2 trial_nb1 vdd vdd sg13_lv_pmos w=4.70u l=0.13u ng=7  ; as the pre-driver's XNOQ2
