@@ -17,7 +17,7 @@ from measure import prbs7  # noqa: E402
 
 UI = 250e-12
 VDD = 1.08
-TSTART = 16e-9
+TSTART = 4e-9
 STEP = 1e-12
 BITS = prbs7() + [0, 0]
 END = TSTART + len(BITS) * UI + 1e-9
@@ -37,7 +37,7 @@ def node(rise, fall, rise_at=0.0, fall_at=0.0, late=0.0, invert=False):
     TSTART the node climbs for 2 ns, an edge far slower than any in the data.
     """
     bits = [1 - bit for bit in BITS] if invert else BITS
-    times, values = [0.0, 13e-9, 15e-9], [0.0, 0.0, VDD * bits[0]]
+    times, values = [0.0, 1e-9, 3e-9], [0.0, 0.0, VDD * bits[0]]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             length = rise if bits[k] else fall
@@ -156,7 +156,7 @@ def test_stuck_node_fails(run_folder, tmp_path):
     shutil.copytree(run_folder, folder)
     table = np.loadtxt(folder / "drive.txt", skiprows=1)
     column = 1 + list(NODES).index("v(gp0)")
-    table[table[:, 0] > 19e-9, column] = VDD
+    table[table[:, 0] > 7e-9, column] = VDD
     np.savetxt(folder / "drive.txt", table, fmt="%.9e", header="time " + " ".join(NODES), comments=" ")
     code, _, figures = post(folder)
     assert code != 0
