@@ -48,7 +48,7 @@ Cpadn padn 0 25f
 XP out line vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
 XQ out vdd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 XN out line mid vss sg13_lv_nmos w=1.05u l=0.13u ng=2
-XM mid vdd vss vss sg13_lv_nmos w=1.27u l=0.13u ng=2
+XM mid vdd vss vss sg13_lv_nmos w=1.45u l=0.13u ng=2
 .ends mux_input
 Xlmp1 d_main_p vdd 0 mux_input
 Xlmp2 d_main_p vdd 0 mux_input

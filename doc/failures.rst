@@ -254,8 +254,9 @@ Pair power stepping with the code
    inverters, the 1, 2 and 4-unit legs stay on the main path's last stage, and only the 32-unit legs
    keep the branch, now gated by bit 5 of either half. The power bench then gave 0.897 to 1.0375 mW a
    pair from codes 16 and 12 to 24 and 20, and the twelve pairs spread 1.69 mW (schematic). With every
-   leg gate driven by an ideal 40 ps edge they still spread 0.73 mW (``make power-floor``,
-   ``records/power_floor.txt``). That is the slices' own gate charge, so the 0.5 mW row stays open.
+   leg gate driven by an ideal 40 ps edge they still spread 0.73 mW on the wire loads of that time and
+   0.86 mW on those of the core's third drawing (``make power-floor``, ``records/power_floor.txt``).
+   That is the gate charge of the legs that each code turns on, so the 0.5 mW row stays open.
 
    The chains then failed the drive bench at slow_cold with 54.1 ps against the 40 ps row (schematic).
    The fronts and middle inverters of the chains switched in 43 to 54 ps, and y3, which drives y4 and
@@ -317,3 +318,21 @@ Pad capacitance of the drawn core after the via arrays
    misses 70 fF: 23 fF of it couples to the N legs' middle nodes, whose Metal2 lines run 0.21 um from
    each row's drain line, and 26 fF goes to vss, mostly in the N rows, which this attempt did not
    redraw. gn0 and gn1 keep their long tracks at 14.4 and 7.3 fF.
+
+Pull-down gate tracks of legs 0 and 1
+   With the wire loads of the redrawn core in the drive bench (gn0 14.4 fF and gn1 7.3 fF against 11.7
+   and 3.0 fF before the arrays, drain node 75 fF), gn1 rose in 60.5 ps at slow_cold against the 40 ps
+   row (drive bench, schematic with the core's extracted wire loads). Its NOR2 grew 1.8 times (PMOS
+   2.6 um, code PMOS 10.6 um, NMOS 1.4 um) and the base leg's NMOS from 3.05 to 3.3 um, and the replica
+   drive follows both. The drive bench at slow_cold then gives a worst edge of 39.82 ps (gp0 falling),
+   1.44 ps of jitter and 34.7 mV of common-mode ripple (same bench).
+
+Common-mode ripple on the redrawn core
+   The CI run with the third drawing of the core and the resized pull-down gates gave 52.5 mV of
+   common-mode ripple at the pads at typical against the 50 mV row, and 48.7 mV at fast_cold (whole
+   bench, extracted core). The first redraw had given 51.9 mV at typical in the same bench, and the core
+   with the first via arrays 48.9 mV, so the lighter pad and drain nodes moved the pads' crossing.
+   The mux's static XMAM sets am's fall against its rise. The whole bench at typical and fast_cold gave
+   63.7 and 51.0 mV with 1.10 um, and 48.3 and 47.9 mV with 1.45 um in place of 1.27 um, and 1.45 um is
+   kept in both muxes and in the benches' dummy mux inputs. The drive bench at slow_cold keeps its
+   39.82 ps worst edge with 35.1 mV of ripple (schematic with the core's extracted wire loads).

@@ -12,11 +12,11 @@ XSN selb sel_post vss vss sg13_lv_nmos w=0.15u l=0.13u  ; static select, minimum
 XMAP am d_main vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; am rises in 38 ps; 12 of these load each data line
 XMAQ am selb vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; holds am high on a post-tap slice, minimum to keep am light
 XMAN am d_main mas vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; am falls in 36 ps
-XMAM mas selb vss vss sg13_lv_nmos w=1.27u l=0.13u ng=2  ; static, sets am's fall against its rise for the pads' common mode
+XMAM mas selb vss vss sg13_lv_nmos w=1.45u l=0.13u ng=2  ; static, sets am's fall against its rise for the pads' common mode
 XMBP ap d_post vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2  ; post tap, as the main tap
 XMBQ ap sel_post vdd vdd sg13_lv_pmos w=0.30u l=0.13u  ; as XMAQ
 XMBN ap d_post mbs vss sg13_lv_nmos w=1.05u l=0.13u ng=2  ; as XMAN
-XMBM mbs sel_post vss vss sg13_lv_nmos w=1.27u l=0.13u ng=2  ; as XMAM
+XMBM mbs sel_post vss vss sg13_lv_nmos w=1.45u l=0.13u ng=2  ; as XMAM
 XMCP x am vdd vdd sg13_lv_pmos w=1.38u l=0.13u ng=2  ; x rises in 38 ps
 XMCQ x ap vdd vdd sg13_lv_pmos w=1.38u l=0.13u ng=2  ; as XMCP
 XMCN x am mcs vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; half of each order, x falls in 39 ps
@@ -31,13 +31,14 @@ XMCR mct am vss vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; as XMCN
 * chain still, and the power follows each bit of the code with no step. The 32-unit legs hang on a
 * branch that leaves after y2 through a NAND2 on branch_en, bit 5 of either half, so the branch starts
 * only at code 32. The typical trims (20 and 16, 18 to 21 and 15 to 18 over the 200 mismatch samples)
-* lie ten codes or more below it, and the power bench's pair moves by at most 0.04 mW a code.
+* lie ten codes or more below it, and the power bench's pair moves by at most 0.06 mW a code.
 * P/N near 1.8 gives equal rise and fall with multi-finger devices. y4's PMOS and d's NMOS carry extra
 * width, which delays d's rise against its fall, so that a rising pad crosses together with the other
 * pad's falling edge. Of three settings, the short whole run at typical gave 67, 46 and 37 mV of
 * common-mode ripple, and the last is kept. The mux's static XMAM trims the same balance at the front
 * of the path. On the drive bench at slow_cold it gave 74 mV at 1.05 um on an earlier sizing of x and
-* y1, and 35 mV at the 1.27 um kept.
+* y1, and 35 mV at 1.27 um. On the redrawn core the whole bench gave 63.7, 52.5 and 48.3 mV at typical
+* and 51.0, 48.7 and 47.9 mV at fast_cold with 1.10, 1.27 and 1.45 um, and 1.45 um is kept.
 XI1P y1 x vdd vdd sg13_lv_pmos w=1.90u l=0.13u ng=2  ; y1 rises in 39 ps
 XI1N y1 x vss vss sg13_lv_nmos w=1.02u l=0.13u ng=2  ; y1 falls in 39 ps
 XI2P y2 y1 vdd vdd sg13_lv_pmos w=3.90u l=0.13u ng=4  ; y2 rises in 39 ps
