@@ -89,20 +89,20 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 4.55 ohm
      - resistance
    * - Pull-up, 10 mismatch samples (ohm)
-     - 49.40 to 50.81
-     - 49.47 to 50.79
-     - 49.49 to 50.60
-     - 48.81 to 50.67
+     - 49.41 to 50.38
+     - 49.35 to 50.45
+     - 49.32 to 50.36
+     - 48.88 to 50.72
      - 45 to 55
-     - 3.81 ohm
+     - 3.88 ohm
      - resistance
    * - Pull-down, 10 mismatch samples (ohm)
-     - 49.83 to 50.63
-     - 49.72 to 50.55
-     - 49.59 to 50.43
-     - 49.51 to 50.67
+     - 49.44 to 50.50
+     - 49.77 to 50.49
+     - 49.70 to 50.51
+     - 49.45 to 50.68
      - 45 to 55
-     - 4.33 ohm
+     - 4.32 ohm
      - resistance
    * - Codes found by the bench search, PMOS / NMOS
      - 20 / 16
@@ -121,12 +121,12 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      -
      - resistance
    * - Differential return loss to 2 GHz, worst setting (dB)
-     - 16.02
-     - 16.79
-     - 16.31
-     - 15.44
+     - 15.63
+     - 16.32
+     - 15.87
+     - 15.09
      - at least 10
-     - 5.4 dB
+     - 5.09 dB
      - return_loss
    * - Main-only swing at 1.08 V (mVppd)
      - 1112
@@ -134,7 +134,7 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 1110
      - 1121
      - at least 800
-     - 304.0 mV
+     - 304 mV
      - levels
    * - De-emphasis less nominal, worst setting (dB)
      - -0.20
@@ -145,20 +145,20 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 0.74 dB
      - levels
    * - Worst data-node edge, 20 to 80% (ps)
-     - 31.1
-     - 44.9
-     - 39.8
-     - 22.1
+     - 30.58
+     - 44.05
+     - 39.82
+     - 21.86
      - 40 (60 at slow_hot)
-     - 0.20 ps
+     - 0.18 ps
      - drive
    * - Data-dependent jitter, one edge direction (ps)
-     - 0.77
-     - 2.57
-     - 1.86
-     - 0.22
+     - 0.85
+     - 2.28
+     - 1.62
+     - 0.27
      - at most 5
-     - 2.4 ps
+     - 2.72 ps
      - drive
    * - Calibration cycles
      - 21
@@ -185,66 +185,66 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 4.57 ohm
      - whole
    * - Eye height at the far end, 6 dB (mV)
-     - 506
-     - 399
-     - 380
-     - 574
+     - 504.1
+     - 400.8
+     - 392.3
+     - 574.0
      - at least 150
-     - 230.0 mV
+     - 242.3 mV
      - whole
    * - Eye width at a 0 V threshold (UI)
-     - 0.807
-     - 0.655
-     - 0.616
+     - 0.804
+     - 0.656
+     - 0.639
      - 0.861
      - at least 0.6, stretch 0.7
-     - 0.016 UI
+     - 0.039 UI
      - whole
    * - Pads' common-mode ripple (mV p-p)
-     - 45.8
-     - 38.5
-     - 41.6
-     - 49.1
+     - 48.3
+     - 37.2
+     - 41.9
+     - 47.9
      - at most 50
-     - 0.9 mV
+     - 1.7 mV
      - whole
    * - Pad rise / fall, 20 to 80% (ps)
-     - 37.5 / 41.0
-     - 40.3 / 41.2
-     - 41.0 / 45.9
-     - 37.3 / 37.8
+     - 38.7 / 43.1
+     - 41.7 / 42.9
+     - 43.4 / 47.8
+     - 39.1 / 39.6
      - at most 60
-     - 14.1 ps
+     - 12.2 ps
      - whole
    * - On-die supply droop (mV p-p)
-     - 66
-     - 84
-     - 72
-     - 76
+     - 67
+     - 81
+     - 63
+     - 69
      - at most 120
-     - 36.0 mV
+     - 39 mV
      - whole
    * - vref / mid after Apply (mV)
-     - 2.6 / 3.8
-     - 7.7 / 5.3
-     - 5.8 / 5.0
-     - 0.4 / 2.6
+     - 2.6 / 4.5
+     - 7.8 / 5.8
+     - 5.4 / 5.4
+     - 0.4 / 3.0
      - at most 50
-     - 42.3 mV
+     - 42.2 mV
      - whole
    * - Supply power, calibration idle (mW)
-     - 25.72
-     - 28.00
-     - 25.75
-     - 29.64
+     - 26.22
+     - 27.77
+     - 24.41
+     - 28.87
      - at most 26 at typical
-     - 0.28 mW
+     - missed by 0.22 mW
      - whole
    * - Whole bench devices / CPU seconds
-     - 3379 / 1172
-     - 3379 / 973
-     - 3379 / 1049
-     - 3379 / 1285
+     - 3669 / 1095
+     - 3669 / 920
+     - 3669 / 990
+     - 3669 / 1191
      -
      -
      - whole
@@ -265,38 +265,40 @@ on-die supply's droop. Model rows come from the Verilog-A model, fitted at the c
      - 3.2 %
      - model
    * - Model: eye height, 6 dB (mV)
-     - 515.4
-     - 454.7
-     - 457.9
-     - 578.3
+     - 512.9
+     - 453.2
+     - 455.4
+     - 576.0
      - within 15% of the transistors at typical
      -
      - model
 
-Every row is met. The thinnest margins are the power at typical (0.28 mW), the eye width at slow_cold
-(0.016 UI), the common-mode ripple at fast_cold (0.9 mV) and the worst data-node edge at slow_cold (0.2
-ps). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
+The power at typical misses the specification's 26 mW by 0.22 mW and stands in ``signoff/pending``
+(see Power below). Every other row of this table is met. The thinnest margins are the worst data-node
+edge at slow_cold (0.18 ps), the common-mode ripple at typical (1.7 mV) and the eye width at slow_cold
+(0.039 UI). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 
-CI's total CPU time was 150.1 minutes on the clean-clone run of the circuit's last commit, in 29 minutes
-of wall time on 8 cores, against a budget of 180. The next clean-clone run, of a commit that changed only
-records and documents, took 189.3 minutes in 36 minutes: every simulation ran 20 to 40% slower on the
-host, with the same accepted timepoints. The run after that took 151.7 minutes in 29. The budget is
-therefore not met with a margin that holds on this machine, and the item stands in
-``signoff/pending``. The whole bench takes 16 to 21 CPU minutes a
-corner with 3379 devices on the faster run and 20 to 25 on the slower. The design failures note gives
-where the rest went and how the short benches were cut.
+CI's total CPU time was 134.3 minutes on the clean-clone run of this revision, in 27 minutes of wall
+time on 8 cores, against a budget of 150. The whole bench takes 920 to 1191 CPU seconds a corner with
+3669 devices, 53.5% of the total, and the resistance bench's 44 runs 16.8%. An earlier clean-clone run
+of the same benches, with other simulations sharing the machine for part of it, took 142.2 minutes.
 
-The comparator's offset sigma is 1.24 mV over 20 typical samples in the sign-off run, and 1.41 mV over
-200 fixed-seed samples (``make comparator-mismatch``, ``records/comparator_mismatch.txt``, mean 0.10 mV,
-worst 4.18 mV). The comparator bench gives a decision in 0.6 to 1.7 ns over the corners and crossings,
-and draws about 1.1 mA with the divider while a calibration runs.
+The comparator's offset sigma is 1.17 mV over 20 typical samples in the sign-off run, and 1.41 mV over
+200 fixed-seed samples on an earlier revision (``make comparator-mismatch``,
+``records/comparator_mismatch.txt``, mean 0.10 mV, worst 4.18 mV). At the three crossings the
+comparator_timing bench gives a decision at 1 mV in 0.60 to 1.69 ns, and the divider draws 1.02 to 1.05
+mA and the comparator 75 to 210 uA while a calibration runs (``make crossings``,
+``records/crossing_comparator_timing.txt``). That bench has no row and does not run in CI.
 
 Trim under mismatch
 -------------------
 
 ``make resistance-mismatch`` runs the resistance bench over 200 fixed-seed mismatch samples at typical
-and fast_cold (``records/resistance_mismatch.txt``, made again on this revision). Each sample gives two
-values a half: both pads at the main-only setting, where every slice drives the same way as at any other.
+and fast_cold (``records/resistance_mismatch.txt``). The record was made on an earlier revision, before
+the pre-drivers' gated chains and the core's via arrays, and was not made again. The trim and the
+forced-pad resistance are DC figures, and those changes moved the core's wiring capacitance and the
+replica drive's gate sizes only. Each sample gives two values a half: both pads at the main-only
+setting, where every slice drives the same way as at any other.
 
 Over all 200 samples at each corner the trimmed resistance stays within 48.68 to 51.79 ohm, against 45
 to 55:
@@ -329,8 +331,8 @@ Pads and package
    * - Figure
      - Value
      - Run
-   * - Core capacitance at the pad at 2 GHz, every leg of one side on
-     - 112 to 155 fF (limit 500 fF)
+   * - Core capacitance at the pad at 2 GHz, largest over codes 0 to 63 of each half
+     - 373, 478, 442 and 301 fF at typical, slow_hot, slow_cold and fast_cold (limit 500 fF)
      - ``signoff run signoff/core.toml``, core_cap bench, extracted core
    * - Pad bus resistance shared by the twelve slices
      - 0.023 ohm
@@ -358,11 +360,22 @@ sit above them. The block is not drawn.
 Trim codes
 ----------
 
-The pull-up keeps at least 8 codes below 63 at slow_hot and both halves keep about 3 codes above zero at
-fast_cold. Across the crossings (``make crossings``) the resistance bench trims to 49.67 to 50.16 ohm.
-The first record of the crossings, made before the pre-drivers gained the gated branch, had 53.3 ohm for
-the pull-down at ss devices with bcs rppd; on this revision that crossing trims to 49.67 ohm at the same
-codes, 33 and 35.
+The bench search, which runs on the capacitance-only extraction, trims to codes 20 / 16 at typical,
+55 / 54 at slow_hot, 36 / 38 at slow_cold and 3 / 3 at fast_cold (pull-up / pull-down, resistance
+bench, CI run), so the pull-up keeps 8 codes below 63 at slow_hot. The drawn wiring takes most of that
+guard. The core_wiring bench, which extracts a slice column with resistance and takes every cut at its
+process maximum at the slow corners, finds the wired slice at 600 ohm at codes 21 / 17, 61 / 60, 39 /
+41 and 3 / 3 (CI run, extracted layout), and the replica's columns, drawn with the same arrays, differ
+from a slice by 0.53 ohm at most, so a calibration on silicon would land on those codes. At slow_hot
+that leaves 2 codes below 63 for the pull-up, while the 10 mismatch samples of the resistance bench
+spread the slow_hot pull-up code from 53 to 59 about its nominal 55. A slow_hot die whose mismatch adds
+more than 2 codes could therefore saturate the search and raise ``cal_err``. That case has not been
+simulated, because the resistance bench does not hold the wiring's resistance.
+
+The slice sweep (``make slice-sweep``, ``records/slice_sweep.txt``, schematic slice, made again on this
+revision) puts 600 ohm at code 54.5 / 53.6 at slow_hot, 35.8 / 37.7 at slow_cold and 2.6 / 2.6 at
+fast_cold. Across the crossings (``make crossings``, made again on this revision) the resistance bench
+trims to 49.67 to 50.16 ohm, at codes 33 / 35 for ss devices with bcs rppd.
 
 .. image:: slice_sweep.png
 
@@ -421,39 +434,54 @@ digits that ngspice writes (largest change 0.00000 ohm), at every corner.
 Power
 -----
 
-At typical the whole circuit draws 25.72 mW from its supply over one PRBS7 period at 6 dB with the
-calibration idle (whole bench, sign-off run). The drive bench at typical, with the codes that typical
-trims to (20 and 16) and separate supplies for the taper and the leg gates, splits it as follows:
+At typical the whole circuit draws 26.22 mW from its supply over one PRBS7 period at 6 dB with the
+calibration idle (whole bench, CI run of this revision, extracted core), 0.22 mW over the
+specification's 26 mW. The row stands open in ``signoff/pending``.
+
+The 24 pre-drivers take about half of it. The power bench runs nine pre-driver pairs, each with its
+two slices and the drawn core's wire loads, on one data path under PRBS7 at 6 dB at typical, the pair
+at the trim and four codes each way (CI run, schematic):
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
-     - Power at typical (mW)
-     - Run
-   * - 24 pre-drivers: tapers and the gated branch
-     - 7.20
-     - drive bench, three supplies, 12 times one pair
-   * - 24 pre-drivers: leg gates into the legs and their wiring
-     - 4.45
-     - the same
-   * - 24 pre-drivers: tap muxes
-     - 0.50
-     - the same
-   * - Data path, with the 48 mux inputs it drives
-     - 1.55
-     - drive bench
-   * - Output stage, pads, line and the rest, by difference
-     - about 12.0
-     - whole bench less the above
+   * - Codes, pull-up / pull-down
+     - Pair power (mW)
+   * - 16 / 12
+     - 0.975
+   * - 17 / 13
+     - 1.034
+   * - 18 / 14
+     - 1.011
+   * - 19 / 15
+     - 1.070
+   * - 20 / 16
+     - 1.040
+   * - 21 / 17
+     - 1.099
+   * - 22 / 18
+     - 1.076
+   * - 23 / 19
+     - 1.135
+   * - 24 / 20
+     - 1.121
 
-The output stage's share is the termination's current at 6 dB (about 9.9 mW from the settled and
-transition levels) plus the charge of each slice's drain node, which the drawn core loads with about 66
-fF of wiring. The pre-drivers' tapers run at a fan-out near 2, which the 40 ps edge at slow_cold needs.
-The 8 and 32-unit legs hang on a branch of the taper that stands still while neither half enables them,
-which is the case over the typical spread of codes (16 to 23), so at typical the tapers only switch the
-load of the legs in use. At slow_hot and slow_cold bit 5 is set and the branch runs (whole bench,
-25.75 mW at slow_cold).
+A pair moves by at most 0.06 mW a code and has no step. The 8 and 16-unit legs have chains of their
+own that stand still while their code bit is clear, and the taper branch of the 32-unit legs starts
+only at code 32, ten codes and more above the typical trims and their mismatch spread. Scaled to the
+twelve pairs the spread over these codes is 1.93 mW against the project's 0.5 mW. With ideal
+drivers on every leg gate the same pairs spread 0.86 mW (``make power-floor``,
+``records/power_floor.txt``), which is the gate charge of the legs that each code turns on, so that
+row is out of reach with these slices and stays in ``signoff/pending``.
+
+The rest is the output stage (the termination's current at 6 dB, about 9.9 mW from the settled and
+transition levels, and each slice's drain node), the data path and the pads. The drawn core puts 75 fF
+of wiring on each drain node, against 66 fF before its current paths went onto via arrays, and 14.4
+and 7.3 fF on the pull-down gates of legs 0 and 1, against 11.7 and 3.0 fF. Two whole runs at typical
+on the first arrays (127 fF on the drain node) and on the first redraw (77.5 fF) differ by 1.28 mW,
+about 0.026 mW a fF, so the extra drain wiring costs about 0.23 mW. The extra gate wiring, charged at
+1 GHz in 24 pre-drivers, costs about 0.24 mW by C V^2 f (an estimate, not a run). The pre-drivers are sized for the 40 ps edge at slow_cold and leave no room to win it
+back. The design failures note keeps each attempt.
 
 Behavioural model
 -----------------
@@ -653,9 +681,17 @@ What is not covered yet
 
 - Only the output core is drawn. The pre-drivers, data path, replica drive, comparator, divider and
   decoupling are simulated from their schematics.
-- The comparator-mismatch and slice-sweep records were made before the pre-drivers gained the gated
-  branch and were not repeated; the comparator and the slice did not change, but the 200 samples' draws
-  would now fall on other devices. The resistance-mismatch record was made again on this revision.
+- The comparator-mismatch, resistance-mismatch, model and apply-skew, branch-apply and branch-one-half
+  records were made on earlier revisions and were not made again for the pre-drivers' gated chains and
+  the redrawn core. The slice sweep and the crossings were made again on this revision.
+- The transmitter's own jitter has no budget yet. Which share of the pads' crossing spread at the slow
+  corners comes from the package and decoupling, the pre-drivers' supply and the slices' gate edges is
+  not known, and the model's eye is 20% optimistic in height at slow_cold (the design review's E3).
+- No calibration during data has been simulated. A calibration and a reset need an idle link (see the
+  README's calibration section), and nothing in the circuit enforces it (the design review's E5).
+- The power at typical misses 26 mW by 0.22 mW, the pre-drivers' power spreads 1.93 mW over the codes
+  within 4 of the trim against the project's 0.5 mW, and the slice column's series wiring is above the
+  project's 6 ohm at every corner. Each stands in ``signoff/pending`` with its figures.
 - The comparator's noise is an estimate from .noise at its operating point, because ngspice has no
   periodic noise analysis.
 - No simulation confirms that the replica settles within the 3.5 ns that the logic's constraints leave

@@ -276,3 +276,101 @@ read once more for the cases below.
      - The NAND2's enable NMOS is twice the data NMOS, and the branch's stages carry the main path's
        8% rise-fall skew, tuned on the drive bench's common mode.
      - Drive bench at every corner (every leg on): worst edge and jitter rows.
+
+Drawn core and finished views
+-----------------------------
+
+The design was reviewed once more with the output core drawn and both configurations signed off: a
+clean-clone CI run, the whole bench's waveforms measured apart from ``measure/``, one slice column
+extracted with resistance, one pre-driver pair's power at the codes of the typical mismatch spread, and
+a reading of every netlist, the layout script, the model, the logic bench and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - Every slice's current reached the Metal5 trunk and the pad through one cut a via level, about
+       45 ohm of wiring at typical that the capacitance-only extraction cannot see. slow_hot could no
+       longer trim to 600 ohm, and the single cuts carried up to 1.25 mA against 0.4 mA a cut at 105 C.
+     - serious
+     - Via arrays and straps on every current path of a slice and of the replica, sized from the
+       current at half the 105 C figure at 125 C, drawn by the same code for the replica's columns.
+       The arrays' straps first put 638 fF on the pad at slow_hot. Two redraws took the P drains to
+       R_s on Metal3 bars alone, placed the base leg's rows next to R_s, narrowed the straps outside
+       those rows and moved the pad bus off the vss stacks.
+     - ``bench/core_wiring.py`` in ``signoff/core.toml`` at every corner. In the CI run of this
+       revision the series wiring at code 0 is 7.55, 18.06, 13.25 and 7.47 ohm at typical, slow_hot,
+       slow_cold and fast_cold, the replica differs by -0.19 to -0.53 ohm, and the worst current is
+       0.76 to 0.94 of its 125 C limit. The series row (6 ohm) stays open in ``signoff/pending`` with
+       its figures. The planted single-cut head (``tests/faults/head_single_cuts.patch``) is a fault
+       that CI runs, caught by the replica difference.
+   * - E2
+     - The taper branch of all 24 pre-drivers ran whenever bit 3 or bit 5 of either half was set, so
+       the power stepped by about 4.5 mW when the pull-down trim left codes 16 to 23, which a quarter
+       of typical dies do.
+     - serious
+     - The base legs are plain inverters, the 1, 2 and 4-unit legs stay on the main path, the 8 and
+       16-unit legs each have a chain of their own gated by their code bit at its front, and only the
+       32-unit legs keep the taper branch, now enabled by bit 5 of either half. The branch starts
+       only at code 32, ten codes and more above the typical trims and their mismatch spread.
+     - The power bench (``bench/power.py``) at typical, both codes over the trim and 4 codes each way:
+       in the CI run of this revision a pair draws 0.975 to 1.135 mW from codes 16 / 12 to 24 / 20
+       and moves by at most 0.06 mW a code, with no step. The twelve pairs' spread, 1.93 mW against
+       the project's 0.5 mW, stays open in ``signoff/pending``: with ideal leg-gate drivers it is
+       still 0.86 mW (``make power-floor``). The whole bench's power row at typical, 26 mW, is missed
+       by 0.22 mW and stands open too, with its attempts in the design failures note.
+   * - E3
+     - The transmitter's own jitter takes a third of the eye at slow_cold, and the model is 20%
+       optimistic in height and 40% in width there.
+     - serious
+     - Not built yet. The jitter budget, the cut of its largest term and the model's limits stand in
+       ``signoff/pending``.
+     - None yet.
+   * - E4
+     - The logic bench read a committed table of the model's parameters, so a change of the slice,
+       replica or pre-driver would leave it passing on old figures.
+     - moderate
+     - ``bench/logic.py`` fits the model at each corner from the transistor sweeps in the same run,
+       as the model bench does, and reads no record.
+     - A test moves the slice's fitted conductance and checks that the bench's expected codes move
+       (``tests/test_logic_bench.py``); the row ``logic_bench_corners`` lists the corners fitted.
+   * - E5
+     - The PMOS search compares a reference on the die's ground with zq, which returns through the
+       board, so a search during data sees half the ground bounce.
+     - moderate
+     - Not built yet. A calibration must run on a quiet link, which the README's calibration section
+       states; the recorded search during PRBS7 at slow_hot stands in ``signoff/pending``.
+     - None yet.
+   * - E6
+     - ``core_cap`` turned every leg on, which hides the slices' drain capacitance behind R_s.
+     - moderate
+     - ``bench/core_cap.sp`` sweeps all 64 codes of both halves and the row takes the largest pad
+       capacitance.
+     - ``signoff/core.toml``'s row ``pad_cap`` at every corner: 373, 478, 442 and 301 fF at typical, slow_hot,
+       slow_cold and fast_cold in the CI run of this revision, against 500.
+   * - E7
+     - Claims that were no longer true: an empty pending list, power over the typical spread, the
+       replica drive's sizes, a decoupling comment, reset during data, last digits in the datasheet.
+     - minor
+     - The README gives the pending list and what the power bench shows over the code spread, and
+       states that reset needs an idle link. The replica drive's last stages are the pre-driver's
+       sizes. The MOS bank's comment gives its channel resistance from an operating point at typical.
+       The datasheet's figures are copied from the runs that it names.
+     - Read against the CI run and records named in the datasheet.
+   * - E8
+     - CI's CPU time had no margin against its budget.
+     - moderate
+     - The drive bench's idle lead-in went from 16 to 4 ns. The comparator's offset search steps at
+       up to 500 ps with noopiter, the trim search's compares at up to 200 ps, and the return-loss
+       bench runs one S-parameter analysis a state in place of two .ac runs. Every judged figure was
+       unchanged to its printed digits at the corners and samples compared. Each bench prints its
+       CPU seconds and each deck its analyses' CPU time.
+     - ``.ci/run`` prints the total CPU time and each bench's share from its run folders. The
+       clean-clone CI run of this revision took 134.3 CPU minutes in 27 minutes of wall time, the
+       whole bench 53.5% of it; an earlier run of the same benches on a shared machine took 142.2.

@@ -222,6 +222,15 @@ CI's CPU time over its budget
    search is judged. Those transients now run once a corner in the comparator_timing bench, and the
    offset search alone runs in every sample.
 
+   The budget then went down to 150 minutes while the power bench and the core's wiring bench and its
+   faults came in. The drive bench's idle lead-in went from 16 to 4 ns (the same figures to every
+   printed digit at slow_cold), the comparator's offset search now steps at up to 500 ps with noopiter,
+   the trim search's compares at up to 200 ps, and the return-loss bench runs one S-parameter analysis
+   a state in place of two .ac runs, each with every judged figure unchanged at the corners and samples
+   compared. The clean-clone CI run of this revision took 134.3 CPU minutes in 27 minutes of wall time,
+   of which the whole bench took 4310 s and the resistance bench 1357 s. Each top-level ngspice start
+   still spends about 10 s reading the netlist and its first operating point about 8 s.
+
 Single via cuts in the drawn core's current paths
    The drawn core reached the Metal5 trunk from the upper head of R_s through one cut each of Via2, Via3
    and Via4, and each row's drain stack was one cut a level. The capacitance-only extraction that the

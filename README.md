@@ -37,73 +37,92 @@ ngspice's d_cosim.
 
      ludvane_decap across vdd and vss: MIM and MOS direct, and a bank behind 1.5 ohm that damps the
      package's resonance
-     branch_en (replica drive to every pre-driver): runs the taper branch of the 8 and 32-unit legs
-     only while the applied or the trial code enables them
+     branch_en (replica drive to every pre-driver): runs the taper branch of the 32-unit legs only
+     while bit 5 of the applied or the trial code is set in either half; the 8 and 16-unit legs have
+     chains of their own, gated by their code bits
 ```
 
 ## Results
 
-The figures below are from `signoff run signoff/ludvane.toml` in continuous integration on a clean
-clone of this revision. Every bench that holds `ludvane_core` simulates its drawn layout's extraction
-(Magic, capacitance only, the fingers of each leg merged); the other blocks are schematics with
-estimated wire loads. The whole bench runs the calibration logic through d_cosim and feeds the circuit
-through a package model. Figures marked model come from the Verilog-A model. Every row is met and
-`signoff/pending` is empty. `signoff run signoff/core.toml` (DRC, LVS, extraction and the core's pad
-capacitance) ends SIGNOFF PASS.
+The figures below are from `signoff run signoff/ludvane.toml` and `signoff run signoff/core.toml` in
+continuous integration on a clean clone of this revision. Every bench that holds `ludvane_core`
+simulates its drawn layout's extraction (Magic, capacitance only, the fingers of each leg merged); the
+other blocks are schematics with estimated wire loads. The whole bench runs the calibration logic
+through d_cosim and feeds the circuit through a package model. Figures marked model come from the
+Verilog-A model. The core's current paths are extracted with resistance by the core_wiring bench.
+
+Not every row is met. The rows that are not stand in `signoff/pending`, which CI prints, so both
+sign-offs end SIGNOFF OPEN and neither is signed off: the power at typical (a row of
+the specification), the pre-driver pairs' power over the codes around the trim, and the slice column's
+series wiring in the core (rows of the project). The design review's E3 (the transmitter's own jitter)
+and E5 (a search during data) are not built yet and stand there as well.
 
 | Row (specification) | Limit | Worst result | Margin | Where | Run |
 |---|---|---|---|---|---|
 | Output resistance after trim, pull-up | 45 to 55 ohm | 49.64 ohm | 4.64 ohm | fast_cold | resistance, extracted core |
 | Output resistance after trim, pull-down | 45 to 55 ohm | 49.55 ohm | 4.55 ohm | fast_cold | resistance, extracted core |
-| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 48.81 ohm | 3.81 ohm | fast_cold | resistance, extracted core |
-| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.67 ohm | 4.33 ohm | fast_cold | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-up | 45 to 55 ohm | 48.88 ohm | 3.88 ohm | fast_cold | resistance, extracted core |
+| The same with mismatch, 10 samples a corner, pull-down | 45 to 55 ohm | 50.68 ohm | 4.32 ohm | fast_cold | resistance, extracted core |
 | Stretch: within 7% (46.5 to 53.5 ohm) | printed only | met, with mismatch too | | | resistance, extracted core |
 | Pre-trim error at the reset code 32 | reported | -23.6% to +13.0% | | fast_cold, slow_hot | resistance, extracted core |
-| Differential return loss to 2 GHz | at least 10 dB | 15.44 dB | 5.44 dB | fast_cold, 6 dB | return_loss, extracted core |
+| Differential return loss to 2 GHz | at least 10 dB | 15.09 dB | 5.09 dB | fast_cold | return_loss, extracted core |
 | Main-only swing at 1.08 V | at least 800 mVppd | 1104 mVppd | 304 mV | slow_hot | levels, extracted core |
-| De-emphasis error | within 1 dB | -0.26 dB | 0.74 dB | fast_cold, 6 dB | levels, extracted core |
+| De-emphasis error | within 1 dB | -0.26 dB | 0.74 dB | fast_cold | levels, extracted core |
 | Calibration cycles | at most 32 | 21 | 11 cycles | every corner | whole, extracted core |
-| Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 380 mV (506 mV at typical) | 230 mV | slow_cold | whole, extracted core |
-| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.616 UI (0.807 UI at typical) | 0.016 UI | slow_cold | whole, extracted core |
-| Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 25.72 mW | 0.28 mW | typical | whole, extracted core |
-| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.24 mV | | typical | comparator, schematic |
-| Model's eye height within 15% of the transistors | 0.85 to 1.15 | 1.019 (515.4 mV against 505.8 mV) | 0.131 | typical | model bench, model; whole, extracted core |
+| Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 392 mV (504 mV at typical) | 242 mV | slow_cold | whole, extracted core |
+| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.639 UI (0.804 UI at typical) | 0.039 UI | slow_cold | whole, extracted core |
+| Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 26.22 mW | missed by 0.22 mW | typical | whole, extracted core |
+| Stretch: comparator offset sigma, 20 samples | 2 mV | 1.17 mV | | typical | comparator, schematic |
+| Model's eye height within 15% of the transistors | 0.85 to 1.15 | 1.018 (512.9 mV against 504.1 mV) | 0.132 | typical | model bench, model; whole, extracted core |
 | Logic bench failures | 0 | 0 | | four corners of the model | logic, d_cosim and model |
 | Outputs unknown after reset | 0 | 0 | | | logic, Icarus |
-| Setup slack, slow and fast corners, 5% derate | at least 0 | 0.227 ns | 0.227 ns | slow | flow, routed |
-| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.074 ns | 0.074 ns | fast | flow, routed |
+| Setup slack, slow and fast corners, 5% derate | at least 0 | 0.2269 ns | 0.2269 ns | slow | flow, routed |
+| Hold slack, slow and fast corners, 5% derate | at least 0 | 0.0735 ns | 0.0735 ns | fast | flow, routed |
 | Detailed-route violations | 0 | 0 | | | flow, routed |
 
 The project adds rows of its own, which gate CI like the specification's:
 
 | Project row | Limit | Worst result | Where | Run |
 |---|---|---|---|---|
-| Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.96 ohm | | whole, extracted core |
+| Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.97 ohm | | whole, extracted core |
 | `cal_err` after the calibration | low | low at every corner | | whole, extracted core |
-| Pads' common-mode ripple | at most 50 mV p-p | 49.1 mV | fast_cold | whole, extracted core |
-| Pad rise, 20 to 80% | at most 60 ps | 41.0 ps | slow_cold | whole, extracted core |
-| Pad fall, 20 to 80% | at most 60 ps | 45.9 ps | slow_cold | whole, extracted core |
-| On-die supply droop behind the package | at most 120 mV p-p | 84 mV | slow_hot | whole, extracted core |
-| vref and mid after Apply | at most 50 mV | 7.7 mV | slow_hot | whole, extracted core |
-| Worst data-node edge, 20 to 80% | at most 40 ps (60 ps at slow_hot) | 39.84 ps (44.93 ps at slow_hot) | slow_cold | drive, schematic with the core's extracted wire loads |
-| Data-dependent jitter | at most 5 ps | 2.57 ps | slow_hot | drive, schematic with the core's extracted wire loads |
+| Pads' common-mode ripple | at most 50 mV p-p | 48.3 mV | typical | whole, extracted core |
+| Pad rise, 20 to 80% | at most 60 ps | 43.4 ps | slow_cold | whole, extracted core |
+| Pad fall, 20 to 80% | at most 60 ps | 47.8 ps | slow_cold | whole, extracted core |
+| On-die supply droop behind the package | at most 120 mV p-p | 81 mV | slow_hot | whole, extracted core |
+| vref and mid after Apply | at most 50 mV | 7.8 mV | slow_hot | whole, extracted core |
+| Worst data-node edge, 20 to 80% | at most 40 ps (60 ps at slow_hot) | 39.82 ps (44.05 ps at slow_hot) | slow_cold | drive, schematic with the core's extracted wire loads |
+| Data-dependent jitter | at most 5 ps | 2.28 ps | slow_hot | drive, schematic with the core's extracted wire loads |
 | Smallest code step over the mean, one slice under its pre-driver | at least 0.5 | 0.73 | slow_cold | model bench, schematic |
 | Model's fit to the transistor code sweep | at most 5% | 1.78% | slow_cold | model bench, model |
-| Core pad capacitance at 2 GHz | at most 500 fF | 155 fF | slow_hot | core_cap, extracted core (`signoff/core.toml`) |
+| Pre-driver power over the codes within 4 of the trim, twelve pairs | at most 0.5 mW | 1.93 mW (missed) | typical | power, schematic with the core's extracted wire loads |
+| Core pad capacitance at 2 GHz, largest over codes 0 to 63 | at most 500 fF | 477.6 fF | slow_hot | core_cap, extracted core (`signoff/core.toml`) |
+| Slice column's wiring in series, worst half and code | at most 6 ohm | 18.06 ohm (missed; 7.47 at best) | slow_hot | core_wiring, extracted layout with resistance (`signoff/core.toml`) |
+| Replica's wiring less a slice's | within 1 ohm | -0.53 ohm | slow_hot | core_wiring, the same |
+| Worst current a cut or a um over its 125 C limit | at most 1 | 0.94 | fast_cold | core_wiring, the same |
 
-The power is met by 0.28 mW (1.1%): the 8 and 32-unit legs hang on a taper branch that stands still
-while no half enables them, as over the typical spread of codes (see the design failures note). The
-eye width at slow_cold, the common-mode ripple at fast_cold and the data-node edge at slow_cold are met
-with thin margins. The whole bench took 973 to 1285 CPU seconds a corner with 3379 devices, and CI's
-total CPU time was 150.1 minutes on the clean-clone run of the circuit's last commit, but 189.3 minutes
-on the next run with the same benches, when the host ran every simulation 20 to 40% slower, and 151.7
-minutes on the run after. The 180-minute budget is therefore listed as open in `signoff/pending`.
+The power misses 26 mW by 0.22 mW (0.8%). The pre-drivers no longer step with the code: the 8 and
+16-unit legs have gated chains of their own and only the 32-unit legs keep the taper branch, which
+starts at code 32, so a pre-driver pair's power moves by at most 0.06 mW a code over the codes within 4
+of the trim (power bench). What was lost is in the drawn core's wiring, 75 fF on each drain node
+against 66 fF before the via arrays and longer pull-down gate tracks of legs 0 and 1, about 0.5 mW in
+all, which the pre-drivers, sized for the 40 ps edge at slow_cold, cannot win back. The worst
+data-node edge at slow_cold and the common-mode ripple are met with thin margins. The wired slice
+trims at code 61 at slow_hot, 2 codes below the top (see the datasheet's trim codes).
+
+CI's total CPU time was 134.3 minutes on the clean-clone run of this revision, in 27 minutes of wall
+time on 8 cores, against the 150-minute budget. The whole bench takes 920 to 1191 CPU seconds a corner
+with 3669 devices, and `.ci/run` prints each bench's share.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
-typical and fast_cold: every sample trimmed within 48.68 to 51.79 ohm (`records/resistance_mismatch.txt`).
-The comparator's offset sigma over 200 samples is 1.41 mV (`make comparator-mismatch`, a record made
-before the gated branch), and its input-referred noise is estimated at 0.23 to 0.39 mV rms (`make
-comparator-noise`). `make model-records` ran the model over 2,032 bits at 6 and 0 dB at every corner.
+typical and fast_cold on an earlier revision, before the pre-drivers' chains and the core's via arrays:
+every sample trimmed within 48.68 to 51.79 ohm (`records/resistance_mismatch.txt`). The trim and the
+forced-pad resistance are DC figures, and this revision changed the simulated core only in its wiring
+capacitance and the replica drive only in the sizes of gates that hold DC levels there, but the record
+was not made again. The comparator's offset sigma over 200 samples is 1.41 mV (`make
+comparator-mismatch`, also an earlier record), and its input-referred noise is estimated at 0.23 to 0.39
+mV rms (`make comparator-noise`). `make model-records` ran the model over 2,032 bits at 6 and 0 dB at
+every corner on an earlier revision.
 
 ## Using it
 
@@ -115,12 +134,12 @@ python3 -m pip install -r requirements.txt && make whole     # the main job: the
 python3 -m pip install -r requirements.txt && make test      # the tests
 ```
 
-`make signoff` runs every check at every corner (about 35 minutes on 8 cores). `signoff` is a tool that
+`make signoff` runs every check at every corner (about 30 minutes on 8 cores). `signoff` is a tool that
 the project needs: it is installed on the machine and is not part of this repository. Its last line
 gives the verdict, and only SIGNOFF PASS is signed off. Continuous integration (`.ci/run`) installs the
 packages, builds the logic, the drawn core and its merged extraction from source, runs `make test`, and
 runs `signoff run` on `signoff/core.toml` and `signoff/ludvane.toml`. It prints its total CPU time,
-which must stay under 180 minutes so that a machine of 2 cores finishes within two hours.
+which must stay under 150 minutes so that a machine of 2 cores finishes within two hours.
 
 Other targets:
 
@@ -148,6 +167,7 @@ Other targets:
 | `make apply-midstream` | the whole circuit with data running through the apply edge, kept in `records/` |
 | `make branch-apply` | an apply edge that needs the pre-drivers' taper branch, with the data low, kept in `records/` |
 | `make branch-one-half` | bit 3 or bit 5 of the code in one half alone, pads forced to VDD/2, kept in `records/` |
+| `make power-floor` | the power bench's pairs with ideal leg-gate drivers, the code spread that the slices' gate charge alone sets, kept in `records/` |
 | `make plots` | the datasheet's plots, from the last runs (needs matplotlib) |
 
 The drawn core is in `doc/core_layout.png`.
@@ -173,6 +193,17 @@ A calibration starts on the synchronised rising edge of `cal_req` and takes 21 c
 that edge to `cal_done`. `cal_done` and `cal_err` clear when the search starts and hold their result until
 the next request, so the host waits for `cal_done` to go low and then high. A request during a search is
 ignored. Reset sets every code to 32 and turns the replica, the divider and the comparator off.
+
+Run a calibration and assert `rst_n` only while the link is idle, with `dn` and `dn1` held. The PMOS
+search compares zq, which returns through the board, with vref, which is half the die's own supply, so a
+search during data would see half of the die's ground bounce. From the 66 to 84 mV of supply droop in
+the whole bench that is about 8 to 10 mV at the comparator, some 3 codes at typical and 10 at slow_hot
+(an estimate, because no PMOS search during data has been simulated). Reset moves every applied code to
+32 on one edge, and when the old code had bit 5 clear the new 32-unit legs wait for their taper branch
+to start. While they wait, a pull-up leg can be held on against the pull-down for up to about two unit
+intervals (the G2 case of the design review, measured by the branch-apply bench on the first cut of the
+branch). A calibration's Apply has no such window, because the branch enable also follows the trial
+code, which holds the result for a clock period before Apply.
 
 | Step | Cycles | What happens |
 |---|---|---|
