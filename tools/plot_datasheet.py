@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from bench.ludvane_bench import NOMINAL_DB  # noqa: E402
 from bench.model import EYE_TDATA  # noqa: E402
+from bench.return_loss import BLOCK_F  # noqa: E402
 from bench.whole_post import COUNT, DELAY_RANGE, PREAMBLE, data_start  # noqa: E402
 from measure import slice_fit as fit  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
@@ -192,22 +193,21 @@ def return_loss(folder, output):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner in CORNERS:
         run_dir = folder / corner
-        firsts = sorted(need(run_dir, "make signoff").glob("rl_*_p.txt"))
-        if not firsts:
-            raise PlotError(f"{shown(run_dir)}: holds no rl_*_p.txt (made by `make signoff`)")
+        tables = sorted(need(run_dir, "make signoff").glob("rl_*_*.txt"))
+        if not tables:
+            raise PlotError(f"{shown(run_dir)}: holds no rl_*_*.txt (made by `make signoff`)")
         run, _, bench = describe(run_dir)
         view = core_view(run_dir)
 
         # take Sdd11 of each setting and state one frequency at a time, through the bench's own measurement
         curves = []
-        for first in firsts:
-            key = first.name[len("rl_"):-len("_p.txt")]
-            frequency, (z11, z21) = read_wrdata(first, 2, complex_values=True)
-            other, (z12, z22) = read_wrdata(need(run_dir / f"rl_{key}_n.txt", "make signoff"), 2,
-                                            complex_values=True)
-            if not np.array_equal(frequency, other):
-                raise PlotError(f"{shown(run_dir)}: the two runs of {key} differ in frequency")
-            impedance = np.stack([np.stack([z11, z12], axis=-1), np.stack([z21, z22], axis=-1)], axis=-2)
+        for table in tables:
+            key = table.stem[len("rl_"):]
+            frequency, (z11, z21, z12, z22) = read_wrdata(table, 4, complex_values=True)
+            # remove the bench's blocking capacitors, as the bench does
+            block = 1 / (2j * np.pi * frequency * BLOCK_F)
+            impedance = np.stack([np.stack([z11 - block, z12], axis=-1), np.stack([z21, z22 - block], axis=-1)],
+                                 axis=-2)
             loss = np.array([differential_return_loss(frequency[index:index + 1], impedance[index:index + 1],
                                                       fmax=frequency[index])[0]
                              for index in range(frequency.size)])
