@@ -416,20 +416,23 @@ ps fall at the pads, 61 mV of droop and 21.8 mW; the taper branch stands still a
 records were made again on this revision.
 
 ``make apply-skew`` measures the twelve applied-code lines at a change from code 31 to 32 in both halves
-(``records/apply_skew.txt``). At slow_cold the pull-up lines change within 13.2 ps of one another, the
-pull-down lines within 55.5 ps, and all twelve within 83.5 ps, so a code change can disturb one
-or two bits of data.
+(``records/apply_skew.txt``, made again on this revision). At slow_cold the pull-up lines change within
+35.2 ps of one another, the pull-down lines within 102.4 ps, and all twelve within 113.7 ps (75.0 ps at
+typical), so a code change can disturb one or two bits of data. The earlier pre-driver gave 83.5 ps at
+slow_cold: the code inputs of the 8 and 16-unit legs' chains, four times their data devices, load bits 3
+and 4 of each half more than before.
 
-``make branch-apply`` (``records/branch_apply.txt``, schematic) times an apply edge from code 20 to 40 in
-both halves, which sets bits 3 and 5 and so needs the taper branch, with the data low. Because
-``branch_en`` also follows the trial code, which holds 40 from the end of the search, the enable stays at
-the supply through the edge at every corner, the new pull-up legs' gates stay within 3 mV of it (those
-legs stay off), and the new pull-down legs turn on 87 to 205 ps before the main path's 16-unit leg turns
-off, since a leg's gate turns off by code through its small holding transistor. ``make branch-one-half``
-(``records/branch_one_half.txt``, extracted core) forces the pads to VDD/2 at codes 20 and 20 with bit 3
-or bit 5 added to one half alone, the data high and then low: each half's pull-up and pull-down at both
-pads equal those with the bit in both halves, and the other half's equal those at code 20, to the 11
-digits that ngspice writes (largest change 0.00000 ohm), at every corner.
+``make branch-apply`` (``records/branch_apply.txt``, schematic, made again on this revision) times an
+apply edge from code 20 to 40 in both halves, which sets bit 5 and so needs the taper branch, with the
+data low. Because ``branch_en`` also follows the trial code, which holds 40 from the end of the search,
+the enable stays at the supply through the edge at every corner, the new pull-up legs' gates stay within
+2 mV of it (those legs stay off), and the new pull-down legs turn on 72 to 222 ps before the 16-unit
+leg turns off, since a leg's gate turns off by code through its small holding transistor. ``make
+branch-one-half`` (``records/branch_one_half.txt``, extracted core, made again on this revision) forces
+the pads to VDD/2 at codes 20 and 20 with bit 3 or bit 5 added to one half alone, the data high and then
+low: each half's pull-up and pull-down at both pads equal those with the bit in both halves, and the
+other half's equal those at code 20, to the digits that ngspice writes (largest change 0 ohm), at every
+corner.
 
 Power
 -----
