@@ -82,8 +82,10 @@ First review
        halves (``records/apply_skew.txt``). At slow_cold the pull-up lines change within 13.2 ps, the
        pull-down lines within 55.5 ps and all twelve within 83.5 ps, against 15 ps in the plan. The
        pull-down lines' drivers were sized before the NOR2's code PMOS grew for the core's wiring, and
-       were not resized. A code change can therefore disturb one or two bits of data.
-     - ``make apply-midstream`` (recorded at typical on this revision: the far-end eye over the 127
+       were not resized. With the gated chains of the 8 and 16-unit legs, whose code inputs load bits 3
+       and 4, the record made again gives 35.2, 102.4 and 113.7 ps at slow_cold. A code change can
+       therefore disturb one or two bits of data.
+     - ``make apply-midstream`` (recorded at typical on an earlier revision: the far-end eye over the 127
        bits that span the apply edge, from code 32 to 20 and 16, is 508.1 mV and 0.780 UI, against
        505.7 mV and 0.808 UI in the sign-off run's whole bench without it). The apply edge costs 0.028
        UI of eye width there.
