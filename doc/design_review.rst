@@ -282,10 +282,9 @@ read once more for the cases below.
 Drawn core and finished views
 -----------------------------
 
-The design was reviewed once more with the output core drawn and both configurations signed off: a
+These findings came after the output core was drawn and both configurations were signed off, from a
 clean-clone CI run, the whole bench's waveforms measured apart from ``measure/``, one slice column
-extracted with resistance, one pre-driver pair's power at the codes of the typical mismatch spread, and
-a reading of every netlist, the layout script, the model, the logic bench and the flow.
+extracted with resistance and one pre-driver pair's power at the codes of the typical mismatch spread.
 
 .. list-table::
    :header-rows: 1
@@ -354,8 +353,8 @@ a reading of every netlist, the layout script, the model, the logic bench and th
      - moderate
      - ``bench/core_cap.sp`` sweeps all 64 codes of both halves and the row takes the largest pad
        capacitance.
-     - ``signoff/core.toml``'s row ``pad_cap`` at every corner: 373, 478, 442 and 301 fF at typical, slow_hot,
-       slow_cold and fast_cold in the CI run of this revision, against 500.
+     - ``signoff/core.toml``'s row ``pad_cap`` at every corner: 373, 478, 442 and 301 fF at typical,
+       slow_hot, slow_cold and fast_cold in the CI run of this revision, against 500.
    * - E7
      - Claims that were no longer true: an empty pending list, power over the typical spread, the
        replica drive's sizes, a decoupling comment, reset during data, last digits in the datasheet.
@@ -363,8 +362,10 @@ a reading of every netlist, the layout script, the model, the logic bench and th
      - The README gives the pending list and what the power bench shows over the code spread, and
        states that reset needs an idle link. The replica drive's last stages are the pre-driver's
        sizes. The MOS bank's comment gives its channel resistance from an operating point at typical.
-       The datasheet's figures are copied from the runs that it names.
-     - Read against the CI run and records named in the datasheet.
+       The datasheet's electrical table and the README's rows are copied by a script from the
+       values of the CI run of this revision, and the other figures name their records.
+     - The copy from the CI run's values; the prose figures were set against the records they name
+       as they were written.
    * - E8
      - CI's CPU time had no margin against its budget.
      - moderate
