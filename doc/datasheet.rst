@@ -13,7 +13,9 @@ R_s is two thirds of the slice, so the FET's voltage dependence moves de-emphasi
 over the corners and crossings. With the NMOS unit as two short fingers in series, the trim range still
 holds a resistor this large: the one-slice sweep lands fast_cold at code 2.6 and slow_hot at code 54.5
 (pull-up) and 53.6 (pull-down), inside the guards of 2 and 57 (``make slice-sweep`` and
-``make crossings``, ``records/slice_sweep.txt`` and ``records/crossing_slice_sweep.txt``).
+``make crossings``, ``records/slice_sweep.txt`` and ``records/crossing_slice_sweep.txt``). The drawn
+core's wiring resistance moves the slow_hot trim to codes 61 and 60, beyond the guard of 57 (see Trim
+codes).
 
 Every figure below names the run that made it. ``ludvane_core`` (the twelve slices of one pad and the
 replica) is drawn in Magic, and every bench that holds it simulates its extraction with the fingers of
