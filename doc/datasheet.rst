@@ -411,11 +411,11 @@ Crossings and code changes
 at 1.08 V, ss devices with bcs rppd and MIM, and ff devices with wcs rppd and MIM
 (``records/crossing_*.txt``). Every block worked there, and every row that those benches print was met
 except the drive bench's 40 ps edge at ss devices with bcs rppd. That crossing runs at 125 C, and its
-44.9 ps lies within the 60 ps that the project holds at 125 C. The whole circuit at fast and hot at 1.08
-V (``make whole-crossing``, ``records/whole_crossing.txt``) calibrates in 21 cycles to codes 18 / 20
-without an error, and gives a 455 mV, 0.803 UI eye, 45 mV of common-mode ripple, 43.0 ps rise and 38.4
-ps fall at the pads, 61 mV of droop and 21.8 mW; the taper branch stands still at those codes. These
-records were made again on this revision.
+44.05 ps lies within the 60 ps that the project holds at 125 C. The whole circuit at fast and hot at
+1.08 V (``make whole-crossing``, ``records/whole_crossing.txt``) calibrates in 21 cycles to codes 18 / 20
+without an error, and gives a 452 mV, 0.799 UI eye, 43.5 mV of common-mode ripple, 44.5 ps rise and
+40.2 ps fall at the pads, 61 mV of droop and 22.3 mW. The taper branch stands still at those codes.
+These records were made again on this revision.
 
 ``make apply-skew`` measures the twelve applied-code lines at a change from code 31 to 32 in both halves
 (``records/apply_skew.txt``, made again on this revision). At slow_cold the pull-up lines change within
