@@ -5,6 +5,7 @@ Ludvane data path and pre-driver edges under PRBS7
 
 .include bench/lib/ludvane_prbs7.spice
 .include bench/lib/ludvane_wire_load.spice
+.include bench/lib/ludvane_mux_input.spice
 
 * timeline
 * The preamble starts at 4 ns and the PRBS7 period runs from 8 ns to 39.75 ns.
@@ -43,13 +44,6 @@ Cpadp padp 0 25f
 Cpadn padn 0 25f
 
 * the other eleven pre-drivers' mux inputs on each line
-* Keep these equal to the pre-driver's XMAP to XMAM.
-.subckt mux_input line vdd vss
-XP out line vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
-XQ out vdd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XN out line mid vss sg13_lv_nmos w=1.05u l=0.13u ng=2
-XM mid vdd vss vss sg13_lv_nmos w=1.45u l=0.13u ng=2
-.ends mux_input
 Xlmp1 d_main_p vdd 0 mux_input
 Xlmp2 d_main_p vdd 0 mux_input
 Xlmp3 d_main_p vdd 0 mux_input

@@ -113,6 +113,7 @@ def deck(env, code_p, code_n, floor):
 {lb.includes(env)}
 .include {lb.ROOT}/bench/lib/ludvane_prbs7.spice
 .include {lb.ROOT}/bench/lib/ludvane_wire_load.spice
+.include {lb.ROOT}/bench/lib/ludvane_mux_input.spice
 .options reltol=1e-3
 
 Vdd vdd 0 {{vdd}}
@@ -146,13 +147,6 @@ Vmid line_mid 0 {{vdd/2}}
 {chr(10).join(pairs)}
 
 * mux inputs of the pre-drivers that the deck leaves out, so each line carries twelve
-* Keep these equal to the pre-driver's XMAP to XMAM.
-.subckt mux_input line vdd vss
-XP out line vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=2
-XQ out vdd vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-XN out line mid vss sg13_lv_nmos w=1.05u l=0.13u ng=2
-XM mid vdd vss vss sg13_lv_nmos w=1.45u l=0.13u ng=2
-.ends mux_input
 {chr(10).join(dummies)}
 
 .control
