@@ -61,7 +61,9 @@ Electrical characteristics
 All figures in this table are from the ``signoff run signoff/ludvane.toml`` that continuous integration
 made on a clean clone of this revision, with the extracted core. The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail (two
 pins of 1 nH and 0.1 ohm each, assumed values, not a vendor's model), so every eye figure includes the
-on-die supply's droop. Model rows come from the Verilog-A model, fitted at the corner.
+on-die supply's droop. Model rows come from the Verilog-A model, fitted at the corner. Each after-trim
+and read-back row is calibrated at the corner where it is read, and each mismatch sample on its own
+devices: its codes are found and read at the same process, temperature and supply.
 
 .. list-table::
    :header-rows: 1
@@ -692,6 +694,8 @@ What is not covered yet
 - The transmitter's own jitter has no budget yet. Which share of the pads' crossing spread at the slow
   corners comes from the package and decoupling, the pre-drivers' supply and the slices' gate edges is
   not known, and the model's eye is 20% optimistic in height at slow_cold (the design review's E3).
+- A code held while temperature or supply move has no row. Held from one end of the ranges to the
+  other it fails 45 to 55 ohm, and no recalibration interval is given.
 - No calibration during data has been simulated. A calibration and a reset need an idle link (see the
   README's calibration section), and nothing in the circuit enforces it (the design review's E5).
 - The power at typical misses 26 mW by 0.22 mW, the pre-drivers' power spreads 1.93 mW over the codes

@@ -194,6 +194,11 @@ that edge to `cal_done`. `cal_done` and `cal_err` clear when the search starts a
 the next request, so the host waits for `cal_done` to go low and then high. A request during a search is
 ignored. Reset sets every code to 32 and turns the replica, the divider and the comparator off.
 
+The codes do not track temperature or supply. The trimmed resistance holds 45 to 55 ohm at the
+temperature and supply of its calibration, and a code held while the die moves from one end of -40 to
+125 C or of 1.08 to 1.32 V to the other fails that range. Run a calibration again, with the link idle,
+whenever the die temperature or the supply has moved since the last one.
+
 Run a calibration and assert `rst_n` only while the link is idle, with `dn` and `dn1` held. The PMOS
 search compares zq, which returns through the board, with vref, which is half the die's own supply, so a
 search during data would see half of the die's ground bounce. From the 66 to 84 mV of supply droop in
