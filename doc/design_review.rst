@@ -374,6 +374,7 @@ extracted with resistance and one pre-driver pair's power at the codes of the ty
        bench runs one S-parameter analysis a state in place of two .ac runs. Every judged figure was
        unchanged to its printed digits at the corners and samples compared. Each bench prints its
        CPU seconds and each deck its analyses' CPU time.
-     - ``.ci/run`` prints the total CPU time and each bench's share from its run folders. The
-       clean-clone CI run of this revision took 134.3 CPU minutes in 27 minutes of wall time, the
-       whole bench 53.5% of it; an earlier run of the same benches on a shared machine took 142.2.
+     - ``.ci/run`` prints the total CPU time and each bench's share from its run folders. A
+       clean-clone CI run of this revision's circuits took 134.3 CPU minutes, the whole bench 53.5% of
+       it; the last one took 186.2 on a slower host, over the budget, which stands open in
+       ``signoff/pending``.

@@ -227,9 +227,17 @@ CI's CPU time over its budget
    printed digit at slow_cold), the comparator's offset search now steps at up to 500 ps with noopiter,
    the trim search's compares at up to 200 ps, and the return-loss bench runs one S-parameter analysis
    a state in place of two .ac runs, each with every judged figure unchanged at the corners and samples
-   compared. The clean-clone CI run of this revision took 134.3 CPU minutes in 27 minutes of wall time,
-   of which the whole bench took 4310 s and the resistance bench 1357 s. Each top-level ngspice start
-   still spends about 10 s reading the netlist and its first operating point about 8 s.
+   compared. A clean-clone CI run of this revision's circuits took 134.3 CPU minutes in 27 minutes of
+   wall time, of which the whole bench took 4310 s and the resistance bench 1357 s. Each top-level
+   ngspice start still spends about 10 s reading the netlist and its first operating point about 8 s.
+
+   The next clean-clone run of the same circuits, with nothing else running on the machine, took 186.2
+   CPU minutes in 37 minutes of wall time, over the budget: the whole bench 6038 s and the resistance
+   bench 1744 s. The whole bench's four corners took 1362 to 1672 s for 11,021 to 14,267 accepted
+   timepoints, against 920 to 1191 s; the six largest benches took 29 to 59% longer, and ``make
+   power-floor`` took 119.5 CPU seconds against the 82.8 of its record, made on an earlier revision.
+   Both point to the host's speed rather than the design, but the budget is missed on that run and
+   stands open in ``signoff/pending``. No further cut has been made.
 
 Single via cuts in the drawn core's current paths
    The drawn core reached the Metal5 trunk from the upper head of R_s through one cut each of Via2, Via3
