@@ -282,11 +282,11 @@ The power at typical misses the specification's 26 mW by 0.22 mW and stands in `
 edge at slow_cold (0.18 ps), the common-mode ripple at typical (1.7 mV) and the eye width at slow_cold
 (0.039 UI). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 
-CI's total CPU time was 186.2 minutes on the last clean-clone run, whose circuits and benches are this
+CI's total CPU time was 180.7 minutes on the last clean-clone run, whose circuits and benches are this
 revision's, in 37 minutes of wall time on 8 cores, against a budget of 150, which is not met. The whole
-bench took 1362 to 1672 CPU seconds a corner with 3669 devices, 54.0% of the total, and the resistance
-bench's 44 runs 15.6%. An earlier clean-clone run of the same circuits took 134.3 minutes, with 920 to
-1191 CPU seconds a corner in the whole bench: the host was slower (see the design failures note).
+bench took 1214 to 1612 CPU seconds a corner with 3669 devices, 51.9% of the total, and the resistance
+bench's 44 runs 18.7%. The run before it took 186.2 minutes and an earlier one of the same circuits
+134.3 (see the design failures note).
 
 The comparator's offset sigma is 1.17 mV over 20 typical samples in the sign-off run, and 1.41 mV over
 200 fixed-seed samples on an earlier revision (``make comparator-mismatch``,

@@ -110,12 +110,10 @@ all, which the pre-drivers, sized for the 40 ps edge at slow_cold, cannot win ba
 data-node edge at slow_cold and the common-mode ripple are met with thin margins. The wired slice
 trims at code 61 at slow_hot, 2 codes below the top (see the datasheet's trim codes).
 
-CI's total CPU time was 186.2 minutes on the last clean-clone run, whose circuits and benches are this
-revision's, in 37 minutes of wall time on 8 cores: the 150-minute budget is not met. An earlier
-clean-clone run of the same circuits took 134.3 minutes in 27. The six largest benches took 29 to 59%
-longer (the whole bench 1362 to 1672 CPU seconds a corner, against 920 to 1191), and `make power-floor`
-took 119.5 CPU seconds against the 82.8 of its record, made on an earlier revision, so the host was
-slower; the budget has no margin against the host's speed. `.ci/run` prints each bench's share.
+CI's total CPU time was 186.2 and 180.7 minutes on the last two clean-clone runs of this revision's
+circuits and benches, each in 37 minutes of wall time on 8 cores: the 150-minute budget is not met and
+stands in `signoff/pending`. An earlier run of the same circuits took 134.3 minutes; the design
+failures note gives the host's speed as the cause. `.ci/run` prints each bench's share.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
 typical and fast_cold on an earlier revision, before the pre-drivers' chains and the core's via arrays:
