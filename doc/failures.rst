@@ -235,8 +235,8 @@ CI's CPU time over its budget
    186.2 and 180.7 CPU minutes, each in 37 minutes of wall time, over the budget. In the first the
    whole bench took 6038 s and the resistance bench 1744 s, the whole bench's four corners 1362 to
    1672 s for 11,021 to 14,267 accepted timepoints against 920 to 1191 s; the six largest benches took
-   29 to 59% longer, and ``make power-floor`` took 119.5 CPU seconds against the 82.8 of its record, made on an earlier revision.
-   Both point to the host's speed rather than the design, but the budget is missed on both runs and
+   29 to 59% longer, and ``make power-floor`` took 119.5 CPU seconds against the 82.8 of its record,
+   made on an earlier revision. Both point to the host's speed rather than the design, but the budget is missed on both runs and
    stands open in ``signoff/pending``. No further cut has been made.
 
 Single via cuts in the drawn core's current paths
