@@ -25,8 +25,8 @@ Ludvane whole circuit: calibration, then one PRBS7 period through the line at 6 
 * A wire-bonded package with two supply and two ground pins. Each pin is taken as 1 nH and 0.1 ohm
 * (about 1 mm of bond wire at the usual 1 nH/mm, with its lead), and the pins of one rail in parallel,
 * without their mutual inductance. These are assumed values, not a vendor's model. The IP and every
-* on-die cell of the bench run on vdd and vss; the sources, the line and its termination sit on the
-* board's ground, node 0.
+* on-die cell of the bench run on vdd and vss. The line and its termination sit on the board's ground,
+* node 0.
 Vdd vdd_board 0 {vdd}
 Rpkg_vdd vdd_board vdd_pin 0.05
 Lpkg_vdd vdd_pin vdd 0.5n
@@ -34,12 +34,15 @@ Rpkg_vss vss vss_pin 0.05
 Lpkg_vss vss_pin 0 0.5n
 
 * calibration clock, reset, request and setting, each through a kit buffer
-Vclk clk_src 0 pulse(0 {vdd} 0 30p 30p 4.97n 10n)
+* These sources and the data's stand for on-die logic, so they return to vss. Returned to node 0, each
+* edge's gate charge flowed through the package inductance, and the die's rails rang together by up to
+* 47 mV p-p at fast_cold, which the pads followed.
+Vclk clk_src vss pulse(0 {vdd} 0 30p 30p 4.97n 10n)
 Rclk clk_src clk_in 50
 Xbclk cal_clk clk_in vdd vss sg13g2_buf_4
-Vrst rst_src 0 pwl(0 0 15n 0 15.03n {vdd})
+Vrst rst_src vss pwl(0 0 15n 0 15.03n {vdd})
 Xbrst rst_n rst_src vdd vss sg13g2_buf_1
-Vreq req_src 0 pwl(0 0 22.3n 0 22.33n {vdd})
+Vreq req_src vss pwl(0 0 22.3n 0 22.33n {vdd})
 Xbreq cal_req req_src vdd vss sg13g2_buf_1
 Xbde1 deemph1 vdd vdd vss sg13g2_buf_1
 Xbde0 deemph0 vdd vdd vss sg13g2_buf_1
@@ -51,8 +54,8 @@ Xprbs prbs_dn prbs_dn1 vdd vss ludvane_prbs7 tstart={tdata}
 Vblend blend 0 pwl(0 1 {ttail} 1 {ttail+30p} 0)
 Vtaildn tail_dn 0 pwl(0 {vdd} {ttail+4n} {vdd} {ttail+4.03n} 0)
 Vtaildn1 tail_dn1 0 pwl(0 0 {ttail+4n} 0 {ttail+4.03n} {vdd})
-Bdn dn_src 0 v = v(prbs_dn)*v(blend) + v(tail_dn)*(1 - v(blend))
-Bdn1 dn1_src 0 v = v(prbs_dn1)*v(blend) + v(tail_dn1)*(1 - v(blend))
+Bdn dn_src vss v = v(prbs_dn, vss)*v(blend) + v(tail_dn)*(1 - v(blend))
+Bdn1 dn1_src vss v = v(prbs_dn1, vss)*v(blend) + v(tail_dn1)*(1 - v(blend))
 Xbdn dn dn_src vdd vss sg13g2_buf_4
 Xbdn1 dn1 dn1_src vdd vss sg13g2_buf_4
 

@@ -61,7 +61,8 @@ Electrical characteristics
 All figures in this table are from the ``signoff run signoff/ludvane.toml`` that continuous integration
 made on a clean clone of this revision, with the extracted core. The whole bench feeds the circuit through a package of 0.5 nH and 0.05 ohm on each rail (two
 pins of 1 nH and 0.1 ohm each, assumed values, not a vendor's model), so every eye figure includes the
-on-die supply's droop. Model rows come from the Verilog-A model, fitted at the corner. Each after-trim
+on-die supply's droop. Its data, clock, reset and request sources stand for on-die logic and return to
+the die's ground. Model rows come from the Verilog-A model, fitted at the corner. Each after-trim
 and read-back row is calibrated at the corner where it is read, and each mismatch sample on its own
 devices: its codes are found and read at the same process, temperature and supply.
 
@@ -416,8 +417,8 @@ at 1.08 V, ss devices with bcs rppd and MIM, and ff devices with wcs rppd and MI
 except the drive bench's 40 ps edge at ss devices with bcs rppd. That crossing runs at 125 C, and its
 44.05 ps lies within the 60 ps that the project holds at 125 C. The whole circuit at fast and hot at
 1.08 V (``make whole-crossing``, ``records/whole_crossing.txt``) calibrates in 21 cycles to codes 18 / 20
-without an error, and gives a 452 mV, 0.799 UI eye, 43.5 mV of common-mode ripple, 44.5 ps rise and
-40.2 ps fall at the pads, 61 mV of droop and 22.3 mW. The taper branch stands still at those codes.
+without an error, and gives a 452 mV, 0.799 UI eye, 26.7 mV of common-mode ripple, 44.3 ps rise and
+40.2 ps fall at the pads, 61 mV of droop and 22.2 mW. The taper branch stands still at those codes.
 These records were made again on this revision.
 
 ``make apply-skew`` measures the twelve applied-code lines at a change from code 31 to 32 in both halves

@@ -353,3 +353,17 @@ Common-mode ripple on the redrawn core
    63.7 and 51.0 mV with 1.10 um, and 48.3 and 47.9 mV with 1.45 um in place of 1.27 um, and 1.45 um is
    kept in both muxes and in the benches' dummy mux inputs. The drive bench at slow_cold keeps its
    39.82 ps worst edge with 35.1 mV of ripple (schematic with the core's extracted wire loads).
+
+Common-mode spikes from the whole bench's sources
+   A CI run failed ``whole_cm_ripple`` with 51.24 mV at fast_cold, where the same circuits had given
+   48.24 mV on this machine, once in CI and once more from that run's deck. Its peaks were spikes of
+   about 25 mV that rang with a 12 ps period for 20 ps. They began at the data source's breakpoints and
+   the calibration clock's edges, before any edge could reach the pads. The bench's data, clock, reset
+   and request sources returned to the board's ground, so the gate charge of each edge into the kit
+   buffers flowed through the package inductance. The die's rails, with almost no capacitance to the
+   board, then rang together by 47 mV p-p against it, and the pads followed. The timepoints that caught
+   the peaks differed between the two hosts. In the product these signals come from on-die logic, whose
+   charge stays on the die, so the sources now return to vss. From the same fast_cold deck the ripple
+   falls to 13.3 mV and the rails' mean to 7.7 mV p-p, and the eye, the edges and the droop move by
+   0.3 mV, 0.4 ps and 0.02 mV or less (whole bench, extracted core, one run each way). The previous
+   note's whole-bench figures carried the same ringing.

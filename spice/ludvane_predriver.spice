@@ -37,8 +37,9 @@ XMCR mct am vss vss sg13_lv_nmos w=0.67u l=0.13u ng=2  ; as XMCN
 * pad's falling edge. Of three settings, the short whole run at typical gave 67, 46 and 37 mV of
 * common-mode ripple, and the last is kept. The mux's static XMAM trims the same balance at the front
 * of the path. On the drive bench at slow_cold it gave 74 mV at 1.05 um on an earlier sizing of x and
-* y1, and 35 mV at 1.27 um. On the redrawn core the whole bench gave 63.7, 52.5 and 48.3 mV at typical
-* and 51.0, 48.7 and 47.9 mV at fast_cold with 1.10, 1.27 and 1.45 um, and 1.45 um is kept.
+* y1, 35 mV at 1.27 um and 35.1 mV at 1.45 um, which is kept. Both whole-bench comparisons here were
+* made while that bench's sources returned to the board's ground, and its rails' ringing added to
+* every figure.
 XI1P y1 x vdd vdd sg13_lv_pmos w=1.90u l=0.13u ng=2  ; y1 rises in 39 ps
 XI1N y1 x vss vss sg13_lv_nmos w=1.02u l=0.13u ng=2  ; y1 falls in 39 ps
 XI2P y2 y1 vdd vdd sg13_lv_pmos w=3.90u l=0.13u ng=4  ; y2 rises in 39 ps
