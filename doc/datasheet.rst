@@ -191,14 +191,14 @@ devices: its codes are found and read at the same process, temperature and suppl
      - whole
    * - Eye height at the far end, 6 dB (mV)
      - 504.1
-     - 400.8
+     - 400.7
      - 392.3
-     - 574.0
+     - 573.8
      - at least 150
      - 242.3 mV
      - whole
    * - Eye width at a 0 V threshold (UI)
-     - 0.804
+     - 0.803
      - 0.656
      - 0.639
      - 0.861
@@ -206,20 +206,20 @@ devices: its codes are found and read at the same process, temperature and suppl
      - 0.039 UI
      - whole
    * - Pads' common-mode ripple (mV p-p)
-     - 48.3
-     - 37.2
-     - 41.9
-     - 47.9
+     - 25.1
+     - 26.8
+     - 28.9
+     - 13.3
      - at most 50
-     - 1.7 mV
+     - 21.1 mV
      - whole
    * - Pad rise / fall, 20 to 80% (ps)
-     - 38.7 / 43.1
-     - 41.7 / 42.9
-     - 43.4 / 47.8
-     - 39.1 / 39.6
+     - 38.7 / 42.7
+     - 41.8 / 43.0
+     - 43.3 / 47.7
+     - 38.7 / 39.8
      - at most 60
-     - 12.2 ps
+     - 12.3 ps
      - whole
    * - On-die supply droop (mV p-p)
      - 67
@@ -231,25 +231,25 @@ devices: its codes are found and read at the same process, temperature and suppl
      - whole
    * - vref / mid after Apply (mV)
      - 2.6 / 4.5
-     - 7.8 / 5.8
+     - 7.7 / 5.8
      - 5.4 / 5.4
      - 0.4 / 3.0
      - at most 50
-     - 42.2 mV
+     - 42.3 mV
      - whole
    * - Supply power, calibration idle (mW)
      - 26.22
-     - 27.77
-     - 24.41
+     - 27.76
+     - 24.40
      - 28.87
      - at most 26 at typical
      - missed by 0.22 mW
      - whole
    * - Whole bench devices / CPU seconds
-     - 3669 / 1095
-     - 3669 / 920
-     - 3669 / 990
-     - 3669 / 1191
+     - 3669 / 1355
+     - 3669 / 1097
+     - 3669 / 1230
+     - 3669 / 1539
      -
      -
      - whole
@@ -280,14 +280,13 @@ devices: its codes are found and read at the same process, temperature and suppl
 
 The power at typical misses the specification's 26 mW by 0.22 mW and stands in ``signoff/pending``
 (see Power below). Every other row of this table is met. The thinnest margins are the worst data-node
-edge at slow_cold (0.18 ps), the common-mode ripple at typical (1.7 mV) and the eye width at slow_cold
-(0.039 UI). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
+edge at slow_cold (0.18 ps) and the eye width at slow_cold (0.039 UI). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
 
-CI's total CPU time was 180.7 minutes on the last clean-clone run, whose circuits and benches are this
-revision's, in 37 minutes of wall time on 8 cores, against a budget of 150, which is not met. The whole
-bench took 1214 to 1612 CPU seconds a corner with 3669 devices, 51.9% of the total, and the resistance
-bench's 44 runs 18.7%. The run before it took 186.2 minutes and an earlier one of the same circuits
-134.3 (see the design failures note).
+CI's total CPU time was 167.7 minutes on the last clean-clone run of this revision, in 35 minutes of
+wall time on 8 cores, against a budget of 150, which is not met. The whole bench took 1097 to 1539 CPU
+seconds a corner with 3669 devices, 53.3% of the total, and the resistance bench's 44 runs 17.1%. The
+two runs before it, of the same circuits, took 180.7 and 186.2 minutes and an earlier one 134.3 (see
+the design failures note).
 
 The comparator's offset sigma is 1.17 mV over 20 typical samples in the sign-off run, and 1.41 mV over
 200 fixed-seed samples on an earlier revision (``make comparator-mismatch``,

@@ -236,8 +236,11 @@ CI's CPU time over its budget
    whole bench took 6038 s and the resistance bench 1744 s, the whole bench's four corners 1362 to
    1672 s for 11,021 to 14,267 accepted timepoints against 920 to 1191 s; the six largest benches took
    29 to 59% longer, and ``make power-floor`` took 119.5 CPU seconds against the 82.8 of its record,
-   made on an earlier revision. Both point to the host's speed rather than the design, but the budget is missed on both runs and
-   stands open in ``signoff/pending``. No further cut has been made.
+   made on an earlier revision. Both point to the host's speed rather than the design, but the budget
+   is missed on both runs and stands open in ``signoff/pending``. The last clean-clone run, with the
+   whole bench's sources returned to the die's ground and nothing else changed in the benches, took
+   167.7 CPU minutes in 35 minutes of wall time (whole bench 5366 s, 53.3%; resistance 1717 s,
+   17.1%), still over the budget. No further cut has been made.
 
 Single via cuts in the drawn core's current paths
    The drawn core reached the Metal5 trunk from the upper head of R_s through one cut each of Via2, Via3
@@ -365,5 +368,6 @@ Common-mode spikes from the whole bench's sources
    the peaks differed between the two hosts. In the product these signals come from on-die logic, whose
    charge stays on the die, so the sources now return to vss. From the same fast_cold deck the ripple
    falls to 13.3 mV and the rails' mean to 7.7 mV p-p, and the eye, the edges and the droop move by
-   0.3 mV, 0.4 ps and 0.02 mV or less (whole bench, extracted core, one run each way). The previous
-   note's whole-bench figures carried the same ringing.
+   0.3 mV, 0.4 ps and 0.02 mV or less (whole bench, extracted core, one run each way). The CI run that
+   followed gives 25.1, 26.8, 28.9 and 13.3 mV at typical, slow_hot, slow_cold and fast_cold. The
+   previous note's whole-bench figures carried the same ringing.

@@ -70,7 +70,7 @@ and E5 (a search during data) are not built yet and stand there as well.
 | De-emphasis error | within 1 dB | -0.26 dB | 0.74 dB | fast_cold | levels, extracted core |
 | Calibration cycles | at most 32 | 21 | 11 cycles | every corner | whole, extracted core |
 | Eye height, PRBS7 at 6 dB through the line | at least 150 mV | 392 mV (504 mV at typical) | 242 mV | slow_cold | whole, extracted core |
-| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.639 UI (0.804 UI at typical) | 0.039 UI | slow_cold | whole, extracted core |
+| Eye width at a 0 V threshold | at least 0.6 UI, stretch 0.7 | 0.639 UI (0.803 UI at typical) | 0.039 UI | slow_cold | whole, extracted core |
 | Power, 4 Gb/s PRBS7 at 6 dB, calibration idle | at most 26 mW | 26.22 mW | missed by 0.22 mW | typical | whole, extracted core |
 | Stretch: comparator offset sigma, 20 samples | 2 mV | 1.17 mV | | typical | comparator, schematic |
 | Model's eye height within 15% of the transistors | 0.85 to 1.15 | 1.018 (512.9 mV against 504.1 mV) | 0.132 | typical | model bench, model; whole, extracted core |
@@ -86,11 +86,11 @@ The project adds rows of its own, which gate CI like the specification's:
 |---|---|---|---|---|
 | Read back at the logic's codes, pads forced to VDD/2 | 45 to 55 ohm | 49.57 to 49.97 ohm | | whole, extracted core |
 | `cal_err` after the calibration | low | low at every corner | | whole, extracted core |
-| Pads' common-mode ripple | at most 50 mV p-p | 48.3 mV | typical | whole, extracted core |
-| Pad rise, 20 to 80% | at most 60 ps | 43.4 ps | slow_cold | whole, extracted core |
-| Pad fall, 20 to 80% | at most 60 ps | 47.8 ps | slow_cold | whole, extracted core |
+| Pads' common-mode ripple | at most 50 mV p-p | 28.9 mV | slow_cold | whole, extracted core |
+| Pad rise, 20 to 80% | at most 60 ps | 43.3 ps | slow_cold | whole, extracted core |
+| Pad fall, 20 to 80% | at most 60 ps | 47.7 ps | slow_cold | whole, extracted core |
 | On-die supply droop behind the package | at most 120 mV p-p | 81 mV | slow_hot | whole, extracted core |
-| vref and mid after Apply | at most 50 mV | 7.8 mV | slow_hot | whole, extracted core |
+| vref and mid after Apply | at most 50 mV | 7.7 mV | slow_hot | whole, extracted core |
 | Worst data-node edge, 20 to 80% | at most 40 ps (60 ps at slow_hot) | 39.82 ps (44.05 ps at slow_hot) | slow_cold | drive, schematic with the core's extracted wire loads |
 | Data-dependent jitter | at most 5 ps | 2.28 ps | slow_hot | drive, schematic with the core's extracted wire loads |
 | Smallest code step over the mean, one slice under its pre-driver | at least 0.5 | 0.73 | slow_cold | model bench, schematic |
@@ -107,12 +107,12 @@ starts at code 32, so a pre-driver pair's power moves by at most 0.06 mW a code 
 of the trim (power bench). What was lost is in the drawn core's wiring, 75 fF on each drain node
 against 66 fF before the via arrays and longer pull-down gate tracks of legs 0 and 1, about 0.5 mW in
 all, which the pre-drivers, sized for the 40 ps edge at slow_cold, cannot win back. The worst
-data-node edge at slow_cold and the common-mode ripple are met with thin margins. The wired slice
+data-node edge at slow_cold is met with a thin margin. The wired slice
 trims at code 61 at slow_hot, 2 codes below the top (see the datasheet's trim codes).
 
-CI's total CPU time was 186.2 and 180.7 minutes on the last two clean-clone runs of this revision's
-circuits and benches, each in 37 minutes of wall time on 8 cores: the 150-minute budget is not met and
-stands in `signoff/pending`. An earlier run of the same circuits took 134.3 minutes; the design
+CI's total CPU time was 167.7 minutes on the last clean-clone run of this revision, in 35 minutes of
+wall time on 8 cores: the 150-minute budget is not met and stands in `signoff/pending`. The two runs
+before it, of the same circuits, took 186.2 and 180.7 minutes and an earlier one 134.3; the design
 failures note gives the host's speed as the cause. `.ci/run` prints each bench's share.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
