@@ -376,5 +376,5 @@ extracted with resistance and one pre-driver pair's power at the codes of the ty
        CPU seconds and each deck its analyses' CPU time.
      - ``.ci/run`` prints the total CPU time and each bench's share from its run folders. A
        clean-clone CI run of this revision's circuits took 134.3 CPU minutes, the whole bench 53.5% of
-       it; the next two took 186.2 and 180.7 on a slower host and the last 167.7, over the budget,
-       which stands open in ``signoff/pending``.
+       it; the next two took 186.2 and 180.7 on a slower host and the last two 167.7 and 174.7, over
+       the budget, which stands open in ``signoff/pending``.

@@ -240,7 +240,8 @@ CI's CPU time over its budget
    is missed on both runs and stands open in ``signoff/pending``. The last clean-clone run, with the
    whole bench's sources returned to the die's ground and nothing else changed in the benches, took
    167.7 CPU minutes in 35 minutes of wall time (whole bench 5366 s, 53.3%; resistance 1717 s,
-   17.1%), still over the budget. No further cut has been made.
+   17.1%), still over the budget, and a second run of the same circuits and benches 174.7. No further
+   cut has been made.
 
 Single via cuts in the drawn core's current paths
    The drawn core reached the Metal5 trunk from the upper head of R_s through one cut each of Via2, Via3
@@ -365,7 +366,7 @@ Common-mode spikes from the whole bench's sources
    and request sources returned to the board's ground, so the gate charge of each edge into the kit
    buffers flowed through the package inductance. The die's rails, with almost no capacitance to the
    board, then rang together by 47 mV p-p against it, and the pads followed. The timepoints that caught
-   the peaks differed between the two hosts. In the product these signals come from on-die logic, whose
+   the peaks are not the same from run to run, so their height moved between runs. In the product these signals come from on-die logic, whose
    charge stays on the die, so the sources now return to vss. From the same fast_cold deck the ripple
    falls to 13.3 mV and the rails' mean to 7.7 mV p-p, and the eye, the edges and the droop move by
    0.3 mV, 0.4 ps and 0.02 mV or less (whole bench, extracted core, one run each way). The CI run that

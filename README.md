@@ -110,9 +110,9 @@ all, which the pre-drivers, sized for the 40 ps edge at slow_cold, cannot win ba
 data-node edge at slow_cold is met with a thin margin. The wired slice
 trims at code 61 at slow_hot, 2 codes below the top (see the datasheet's trim codes).
 
-CI's total CPU time was 167.7 minutes on the last clean-clone run of this revision, in 35 minutes of
-wall time on 8 cores: the 150-minute budget is not met and stands in `signoff/pending`. The two runs
-before it, of the same circuits, took 186.2 and 180.7 minutes and an earlier one 134.3; the design
+CI's total CPU time was 167.7 and 174.7 minutes on the last two clean-clone runs of this revision's
+circuits and benches, each in 35 to 36 minutes of wall time on 8 cores: the 150-minute budget is not
+met and stands in `signoff/pending`. The two runs before them, of the same circuits, took 186.2 and 180.7 minutes and an earlier one 134.3; the design
 failures note gives the host's speed as the cause. `.ci/run` prints each bench's share.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
