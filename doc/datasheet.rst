@@ -280,16 +280,17 @@ devices: its codes are found and read at the same process, temperature and suppl
 
 The power at typical misses the specification's 26 mW by 0.22 mW and stands in ``signoff/pending``
 (see Power below). Every other row of this table is met. The thinnest margins are the worst data-node
-edge at slow_cold (0.18 ps) and the eye width at slow_cold (0.039 UI). The eye width's stretch aim of 0.7 UI is missed at slow_hot and slow_cold.
+edge at slow_cold (0.18 ps) and the eye width at slow_cold (0.039 UI). The eye width's stretch aim of
+0.7 UI is missed at slow_hot and slow_cold.
 
 CI's total CPU time was 167.7 minutes on the clean-clone run that gave this table, in 35 minutes of
 wall time on 8 cores, against a budget of 150, which is not met. The whole bench took 1097 to 1539 CPU
 seconds a corner with 3669 devices, 53.3% of the total, and the resistance bench's 44 runs 17.1%. A
 second run of the same circuits and benches took 174.7 minutes. Its whole bench differed from the
 table by up to 0.2 mV of eye height, 0.26 mV of common-mode ripple and 0.13 ps of pad edge at slow_hot
-and slow_cold, because that bench's timepoints are not the same from run to run. The two runs before
-them, of the same circuits, took 180.7 and 186.2 minutes and an earlier one 134.3 (see
-the design failures note).
+and slow_cold, with up to 14 accepted timepoints more or fewer, so that bench does not repeat itself
+exactly. The two runs before them, of the same circuits, took 180.7 and 186.2 minutes and an earlier
+one 134.3 (see the design failures note).
 
 The comparator's offset sigma is 1.17 mV over 20 typical samples in the sign-off run, and 1.41 mV over
 200 fixed-seed samples on an earlier revision (``make comparator-mismatch``,

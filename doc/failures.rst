@@ -365,10 +365,10 @@ Common-mode spikes from the whole bench's sources
    the calibration clock's edges, before any edge could reach the pads. The bench's data, clock, reset
    and request sources returned to the board's ground, so the gate charge of each edge into the kit
    buffers flowed through the package inductance. The die's rails, with almost no capacitance to the
-   board, then rang together by 47 mV p-p against it, and the pads followed. The timepoints that caught
-   the peaks are not the same from run to run, so their height moved between runs. In the product these signals come from on-die logic, whose
-   charge stays on the die, so the sources now return to vss. From the same fast_cold deck the ripple
-   falls to 13.3 mV and the rails' mean to 7.7 mV p-p, and the eye, the edges and the droop move by
-   0.3 mV, 0.4 ps and 0.02 mV or less (whole bench, extracted core, one run each way). The CI run that
-   followed gives 25.1, 26.8, 28.9 and 13.3 mV at typical, slow_hot, slow_cold and fast_cold. The
-   previous note's whole-bench figures carried the same ringing.
+   board, then rang together by 47 mV p-p against it, and the pads followed. Why the failing run caught
+   a higher peak was not found: the deck gave 48.24 mV twice here. In the product these signals come
+   from on-die logic, whose charge stays on the die, so the sources now return to vss. From the same
+   fast_cold deck the ripple falls to 13.3 mV and the rails' mean to 7.7 mV p-p, and the eye, the edges
+   and the droop move by 0.3 mV, 0.4 ps and 0.02 mV or less (whole bench, extracted core, one run each
+   way). The CI run that followed gives 25.1, 26.8, 28.9 and 13.3 mV at typical, slow_hot, slow_cold and
+   fast_cold. The previous note's whole-bench figures carried the same ringing.

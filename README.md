@@ -107,13 +107,13 @@ starts at code 32, so a pre-driver pair's power moves by at most 0.06 mW a code 
 of the trim (power bench). What was lost is in the drawn core's wiring, 75 fF on each drain node
 against 66 fF before the via arrays and longer pull-down gate tracks of legs 0 and 1, about 0.5 mW in
 all, which the pre-drivers, sized for the 40 ps edge at slow_cold, cannot win back. The worst
-data-node edge at slow_cold is met with a thin margin. The wired slice
-trims at code 61 at slow_hot, 2 codes below the top (see the datasheet's trim codes).
+data-node edge at slow_cold is met with a thin margin. The wired slice trims at code 61 at slow_hot,
+2 codes below the top (see the datasheet's trim codes).
 
 CI's total CPU time was 167.7 and 174.7 minutes on the last two clean-clone runs of this revision's
 circuits and benches, each in 35 to 36 minutes of wall time on 8 cores: the 150-minute budget is not
-met and stands in `signoff/pending`. The two runs before them, of the same circuits, took 186.2 and 180.7 minutes and an earlier one 134.3; the design
-failures note gives the host's speed as the cause. `.ci/run` prints each bench's share.
+met and stands in `signoff/pending`. The two runs before them, of the same circuits, took 186.2 and
+180.7 minutes and an earlier one 134.3; the design failures note gives the host's speed as the cause. `.ci/run` prints each bench's share.
 
 Outside CI, `make resistance-mismatch` ran the trim search over 200 fixed-seed mismatch samples at
 typical and fast_cold on an earlier revision, before the pre-drivers' chains and the core's via arrays:
